@@ -1,6 +1,6 @@
 * Image-sensor column
 .subckt column vdda vddl vddd vdd_ramp vss pd tx rst sel ibias_load ibias_amp ibias_cmp iramp vramp0
-+ az_amp_d az_cmp_d ramp_rst_d gain_d cmp col out x ramp mm_pixel=1 mm_ramp=1
++ az_amp_d az_cmp_d ramp_rst_d gain_d cmp col ramp mm_pixel=1 mm_ramp=1
 
 * signal path
 Xpixel vdda pd tx rst sel col vss pixel mm=mm_pixel

@@ -4,10 +4,11 @@
 Xamp col out az_amp az_amp_b gain gain_b ibias_amp vdda vss colamp
 
 * summing capacitors, 2 Cu each so x sees half of each swing
-XCa1 out x cap_cmim w=14.14u l=14.14u
-XCa2 out x cap_cmim w=14.14u l=14.14u
-XCr1 ramp x cap_cmim w=14.14u l=14.14u
-XCr2 ramp x cap_cmim w=14.14u l=14.14u
+* x on the top plates, away from the substrate
+XCa1 x out cap_cmim w=14.14u l=14.14u
+XCa2 x out cap_cmim w=14.14u l=14.14u
+XCr1 x ramp cap_cmim w=14.14u l=14.14u
+XCr2 x ramp cap_cmim w=14.14u l=14.14u
 
 Xcmp x az_cmp az_cmp_b ibias_cmp cmp vddl vss comparator
 
