@@ -1,0 +1,69 @@
+* Column row bench
+* A deck that includes this drives start_a and gain_hi_a (0 to vddl), adds its
+* photodiode charge into pd, sets mm_pixel and mm_ramp, and runs .tran.
+
+.include ../cells/core.spice
+.include ../cells/column.spice
+.include photodiode.inc
+
+.include references.inc
+
+* column and its 1536-row column line
+Xcol vdda vddl vddd vdd_ramp 0 pd tx rst sel ibias_load ibias_amp ibias_cmp iramp vramp0
++ az_amp_d az_cmp_d ramp_rst_d gain_d cmp col ramp column mm_pixel={mm_pixel} mm_ramp={mm_ramp}
+Ccol col 0 2p
+
+* photodiode
+Xpd pd 0 photodiode
+
+* logic in Icarus, clock inside; the first node of each list is the top bit
+Vrst_n rst_n_a 0 pwl(0 0 20n 0 20.3n {vddl})
+Alogic_in [rst_n_a start_a gain_hi_a cmp] [rst_n_d start_d gain_hi_dig cmp_dig] logic_in
+.model logic_in adc_bridge in_low={0.4*vddl} in_high={0.6*vddl} rise_delay=0.2n fall_delay=0.2n
+Alogic [rst_n_d start_d gain_hi_dig cmp_dig] [px_rst_dig px_tx_dig az_amp_dig az_cmp_dig ramp_rst_dig gain_dig
++ valid_dig over_dig under_dig c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0] logic
+.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/column_cosim.vvp"] delay=1n
+Alogic_out [px_rst_dig px_tx_dig az_amp_dig az_cmp_dig ramp_rst_dig gain_dig valid_dig over_dig under_dig
++ c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0] [px_rst_d px_tx_d az_amp_d az_cmp_d ramp_rst_d gain_d
++ valid over under code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0] logic_out
+.model logic_out dac_bridge out_low=0 out_high={vddl} t_rise=0.3n t_fall=0.3n
+
+* loads of the phase inputs
+Cphase_az_amp az_amp_d 0 2f
+Cphase_az_cmp az_cmp_d 0 2f
+Cphase_ramp_rst ramp_rst_d 0 2f
+Cphase_gain gain_d 0 2f
+
+* row driver into a 2048-pixel row line
+Xrow_rst px_rst_d rst vddd vrow row_driver
+Xrow_tx px_tx_d tx vddd vrow row_driver
+Vsel sel_src 0 pwl(0 0 10n 0 10.5n {vdd})
+Rsel1 sel_src sel_mid 1.6k
+Csel1 sel_mid 0 2.5p
+Rsel2 sel_mid sel 1.6k
+Csel2 sel 0 2.5p
+
+.subckt row_driver in line vddd vrow
+Xbuf in_l in vddd 0 sg13g2_buf_1
+Xshift in_l shifted shifted_b vddd vrow 0 levelshift
+XMP1 drive shifted vrow vrow sg13_hv_pmos w=4u l=0.45u
+XMN1 drive shifted 0 0 sg13_hv_nmos w=2u l=0.45u
+XMP2 near drive vrow vrow sg13_hv_pmos w=24u l=0.45u ng=4
+XMN2 near drive 0 0 sg13_hv_nmos w=12u l=0.45u ng=2
+R1 near mid 1.6k
+C1 mid 0 2.5p
+R2 mid line 1.6k
+C2 line 0 2.5p
+.ends row_driver
+
+* write the row table for the post script
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+run
+let ramp_rst = v(ramp_rst_d)
+let az_amp = v(az_amp_d)
+wrdata rows.txt ramp_rst az_amp cmp col ramp valid over under code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11
+rusage time
+.endc

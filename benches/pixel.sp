@@ -1,0 +1,85 @@
+Pixel reset, dark transfer and charge transfer
+* Three pixels share the row lines, each with its own column load and 2 pF
+* column line: a dark one, a lit one and one that takes a known test charge
+* through its open transfer gate, which gives C_FD in the same run.
+
+.include photodiode.inc
+
+* Lower gmin, because the default 1e-12 gives the floating diffusion a false
+* drift near 0.2 mV/us through the kit capacitor's series resistor.
+.option gmin=1e-15
+
+.param qsig=4f
+.csparam qsig=4f
+.param iref=1.375u
+
+* power-up, so the run starts from rest
+Vdda vdda 0 PWL(0 0 2n {vdd})
+
+* Row lines. The shutter opens tx from power-up until 50 ns after rst falls,
+* so the photodiode node is left as a dark transfer at the reset level leaves
+* it. Then the plan's row: rst for 200 ns, 200 ns of settling, tx for 150 ns.
+Vsel sel_drive 0 PWL(0 0 5n 0 6n {vdd})
+Vrst rst_drive 0 PWL(0 0 5n 0 6n {vdd} 205n {vdd} 206n 0)
+Vtx tx_drive 0 PWL(0 0 2n {vdd} 255n {vdd} 256n 0 405n 0 406n {vdd} 555n {vdd} 556n 0)
+
+* RC of a 2048-pixel row line
+Rsel sel_drive sel 2k
+Csel sel 0 2p
+Rrst rst_drive rst 2k
+Crst rst 0 2p
+Rtx tx_drive tx 2k
+Ctx tx 0 2p
+
+* dark pixel
+Xpd_dark pd_dark 0 photodiode
+Xdark vdda pd_dark tx rst sel col_dark 0 pixel
+Xload_dark col_dark ib_dark vdda 0 colload
+Iref_dark vdda ib_dark PWL(0 0 2n {iref})
+Rref_dark vdda ib_dark 1G
+Ccol_dark col_dark 0 2p
+
+* lit pixel, charge collected after the shutter closes
+Xpd_lit pd_lit 0 photodiode qsig={qsig} ton=270n tlen=100n
+Xlit vdda pd_lit tx rst sel col_lit 0 pixel
+Xload_lit col_lit ib_lit vdda 0 colload
+Iref_lit vdda ib_lit PWL(0 0 2n {iref})
+Rref_lit vdda ib_lit 1G
+Ccol_lit col_lit 0 2p
+
+* test pixel, qsig pulled out of pd while tx is open
+Xpd_test pd_test 0 photodiode
+Itest pd_test 0 PULSE(0 {qsig/60n} 430n 0.5n 0.5n 59.5n 1)
+Xtest vdda pd_test tx rst sel col_test 0 pixel
+Xload_test col_test ib_test vdda 0 colload
+Iref_test vdda ib_test PWL(0 0 2n {iref})
+Rref_test vdda ib_test 1G
+Ccol_test col_test 0 2p
+
+.control
+save v(xdark.fd) v(xlit.fd) v(xtest.fd) v(col_dark) v(col_lit)
+tran 0.5n 1000n uic
+
+* levels before and after the transfer
+meas tran fd_reset_v find v(xdark.fd) at=400n
+meas tran col_reset_v find v(col_dark) at=400n
+meas tran fd_dark_end find v(xdark.fd) at=995n
+meas tran fd_lit_start find v(xlit.fd) at=400n
+meas tran fd_lit_end find v(xlit.fd) at=995n
+meas tran col_lit_start find v(col_lit) at=400n
+meas tran col_lit_end find v(col_lit) at=995n
+meas tran fd_test_start find v(xtest.fd) at=400n
+meas tran fd_test_end find v(xtest.fd) at=995n
+
+* follower gain and the dark step in high-gain LSB at fd
+let sf_gain = (col_lit_start - col_lit_end)/(fd_lit_start - fd_lit_end)
+let dark_step = fd_dark_end - fd_reset_v
+let dark_shift_lsb = abs(dark_step)*sf_gain/122e-6
+
+* C_FD from the test charge, then the lit step against qsig/C_FD
+let c_fd = qsig/(fd_test_start - fd_test_end + dark_step)
+let c_fd_ff = c_fd*1e15
+let charge_error_pct = 100*abs((fd_lit_start - fd_lit_end + dark_step)*c_fd/qsig - 1)
+print sf_gain dark_shift_lsb c_fd_ff charge_error_pct
+.endc
+.end

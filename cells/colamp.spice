@@ -1,0 +1,43 @@
+* Column amplifier
+.subckt colamp col out az az_b gain gain_b ibias vdda vss
+
+* bias reference
+XMref ibias ibias vss vss sg13_hv_nmos w=2.2u l=0.5u $ 1 uA at the input device's density, so ibias sits near the virtual ground
+XMmirror pcas ibias vss vss sg13_hv_nmos w=2.2u l=0.5u $ copies the 1 uA reference into the PMOS bias stack
+XMpbias pbias pbias vdda vdda sg13_hv_pmos w=1u l=4u $ W/L of 1/4 keeps the load's gm and noise low
+XMpcas pcas pcas pbias vdda sg13_hv_pmos w=2u l=1u $ stacked diode, gate of the PMOS cascode
+XMpn ncas pbias vdda vdda sg13_hv_pmos w=0.5u l=4u $ 0.5 uA for the NMOS cascode bias
+XMncas ncas ncas vss vss sg13_hv_nmos w=0.5u l=6u $ long diode in strong inversion, about 1 V
+
+* cascoded core
+XMin n1 g vss vss sg13_hv_nmos w=20u l=0.5u ng=4 $ gm/Id near 15 at 9 uA, 10 um2 of gate keeps the feedback factor near 1/5
+XMnc out ncas n1 vss sg13_hv_nmos w=10u l=0.5u ng=2 $ holds the input device's drain near 0.25 V
+XMp p1 pbias vdda vdda sg13_hv_pmos w=9u l=4u ng=2 $ 9 times the bias diode, 9 uA
+XMpc out pcas p1 vdda sg13_hv_pmos w=9u l=1u ng=2 $ same density as the pcas diode
+
+* input and feedback capacitors
+XCin1 g col cap_cmim w=14.14u l=14.14u $ Cu, the virtual ground on the top plates
+XCin2 g c2 cap_cmim w=14.14u l=14.14u $ Cu
+XCin3 g c3 cap_cmim w=14.14u l=14.14u $ Cu
+XCin4 g c4 cap_cmim w=14.14u l=14.14u $ Cu
+XCf g out cap_cmim w=14.14u l=14.14u $ Cu, gain 4 or 1
+
+* gain switches
+XMcol2 c2 gain col vss sg13_hv_nmos w=1u l=0.45u $ static, on with at least 1.7 V of overdrive
+XMcol3 c3 gain col vss sg13_hv_nmos w=1u l=0.45u $ static
+XMcol4 c4 gain col vss sg13_hv_nmos w=1u l=0.45u $ static
+XMgnd2 c2 gain_b vss vss sg13_hv_nmos w=1u l=0.45u $ static
+XMgnd3 c3 gain_b vss vss sg13_hv_nmos w=1u l=0.45u $ static
+XMgnd4 c4 gain_b vss vss sg13_hv_nmos w=1u l=0.45u $ static
+
+* reset switch and dummy
+XMreset out az g vss sg13_hv_nmos w=0.6u l=0.45u $ small, g and out sit near 0.65 V so an NMOS alone conducts
+XMdummy g az_b g vss sg13_hv_nmos w=0.3u l=0.45u $ half width, takes back the reset switch's channel charge
+
+* output clamp
+* The sense device's current goes to vss through a dead-zone sink, so below full scale it draws only nanoamperes from out.
+XMsense sense ibias out out sg13_hv_pmos w=0.7u l=2u $ own well on out, clamps 0.67 to 0.86 V above the reset level over corners
+XMsenseload sense ibias vss vss sg13_hv_nmos w=0.3u l=4u $ dead zone of about 25 nA
+XMsensediode sense sense vss vss sg13_hv_nmos w=0.3u l=2u $ low impedance on sense, avoids a relaxation oscillation
+XMshunt out sense vss vss sg13_hv_nmos w=8u l=0.5u $ about 100 times the diode, sinks the whole 9 uA
+.ends colamp

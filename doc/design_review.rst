@@ -1,0 +1,119 @@
+Design review
+=============
+
+The plan of the column was reviewed before design began by readers who had no
+part in it. They worked concrete cases through the plan, recomputed its budgets
+and reported only faults that they could show. Nothing was simulated in the
+review. Each fault below was fixed in the plan, with no limit eased, and is now
+covered by the named test or run. A second reading of the plan added cases S1
+and S2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Dark row at typical. The ramp falls from the trip point as soon as the
+       comparator is released, so after injection and kT/C about half of the
+       columns flip at count 0 and the reset count clips.
+     - blocks the column
+     - The ramp falls while the comparator is still in auto-zero, and returns
+       to vramp0 above the stored level before the reset ramp starts.
+     - ``reset_count`` of the conversion and linearity benches, held to 32 ± 8
+       at every corner by the row ``reset_window``.
+   * - R2
+     - Dark transfer at ss_cold. A photodiode held at its pinning voltage keeps
+       tx conducting until FD falls to that voltage, so every pixel reads
+       over-range in high gain.
+     - blocks the column
+     - The photodiode model's capacitance collapses at the pinning voltage, so
+       an empty photodiode floats.
+     - Pixel bench: ``dark_shift_lsb`` below 0.25 and ``charge_error_pct``
+       below 1 (rows ``pixel_dark_transfer`` and ``pixel_charge``).
+   * - R3
+     - Full-scale signal at typical. Both ramps start above the auto-zero
+       level, so a full-scale signal crosses after the end of a 1024-count
+       signal ramp.
+     - misses the full scale
+     - The signal ramp spans 1088 counts, the code is 12 bits in two's
+       complement, with over and under flags.
+     - Logic bench (codes near both ends of the signal ramp). The full-scale
+       transistor row is listed in ``signoff/pending``.
+   * - R4
+     - ss corners with cap wcs. A fixed bench iramp into a larger C_ramp makes
+       a level near full scale read over-range, and ff_hot codes run 11% high.
+     - misses linearity near full scale
+     - The conversion error is taken against the ramp slope that the bench
+       measures, the linearity levels stop at 85% of the nominal full scale,
+       and the datasheet gives the full scale at each corner.
+     - ``slope_uv_per_count`` and ``full_scale_mv`` of the conversion bench at
+       every corner.
+   * - R5
+     - Low-gain full scale at 3.0 V, ss_cold. The rst feedthrough and the select
+       drop were left out of the level chain, so colload leaves saturation.
+     - misses the saturation requirement
+     - Both drops are in the level table, select W/L is 3 or more, and colload
+       stays saturated down to col = 0.20 V.
+     - Colload bench: ``colload_margin_mv`` of at least 50 at every corner (row
+       ``colload_margin``).
+   * - R6
+     - Any row. The amplifier was released with the pixel reset, so the rst
+       feedthrough arrived after the amplifier had sampled.
+     - blocks the column
+     - rst falls 200 ns before az_amp is released.
+     - Logic bench (phase order), and ``col_settle_lsb`` of the conversion
+       bench, at most 0.25 (row ``col_settle``).
+   * - R7
+     - Bright pixel in high gain at ff_hot. The amplifier output rises to
+       vdda and drives x to about 2.0 V against a 1.32 V comparator supply.
+     - degrades margin
+     - The colamp output is clamped near 1.2 times full scale above its reset
+       level.
+     - An over-exposed row followed by a dark row. Not built yet, listed in
+       ``signoff/pending``.
+   * - R8
+     - CI at four corners. At 24 s of CPU for each microsecond a row takes
+       minutes and the whole run up to 90 minutes.
+     - blocks the 30-minute CI
+     - The CPU time of one row is measured first, each run ends soon after its
+       last comparator edge, and the clock stays in the digital domain.
+     - CPU time of one row and of CI in the README's results.
+   * - R9
+     - Comparator at ss_cold, 1.08 V. With the auto-zero loop around both
+       stages, 60 degrees of phase margin limits the delay to about 88 counts.
+     - misses conversion and offset
+     - The auto-zero loop closes around the first stage only.
+     - ``pm_cmp_az_deg`` of the stability bench, and the reset window (R1).
+   * - R10
+     - Noise bench. In the hold state the virtual ground and x are held only by
+       capacitors and open switches, so the operating point is set by leakage.
+     - makes read noise meaningless
+     - The noise deck ties each such node to its hold level through 10 GOhm.
+       The reset kT/C of each switch appears in both counts and cancels.
+     - The noise bench prints the operating points of out and x. The test
+       ``noise-1`` of ``tests/measure.test`` integrates a known RC to kT/C.
+   * - S1
+     - Comparator delay near 30 counts plus the synchronizer moves the reset
+       crossing to count 63, and a sample one count slower misses the window
+       while the offset row, read from interpolated edges, still passes.
+     - yield loss
+     - The ramp falls 24 counts during auto-zero, so the fall, the release
+       counts, the comparator delay and the synchronizer centre the crossing
+       near count 32. A row whose code is flagged, or whose logic code differs
+       from its interpolated code by more than 1.5, fails its bench.
+     - ``reset_count`` at every corner (row ``reset_window``), and the check
+       in ``scripts/column_post.tcl`` that every bench of rows applies,
+       including each fpn sample.
+   * - S2
+     - No bench reaches the low-gain full scale, where the column load has
+       the least headroom.
+     - misses the saturation requirement unseen
+     - The colload bench holds col at the low-gain full-scale level (0.25 V)
+       and below (0.20 V) at every corner, and the gain_ratio bench converts a
+       large low-gain step.
+     - ``colload_margin_mv`` at every corner (row ``colload_margin``).

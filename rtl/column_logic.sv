@@ -1,0 +1,201 @@
+// Column conversion control
+
+module column_logic #(
+    parameter int FALL_COUNTS = 24
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        start,
+    input  logic        gain_hi,
+    input  logic        cmp,
+    output logic        px_rst,
+    output logic        px_tx,
+    output logic        az_amp,
+    output logic        az_cmp,
+    output logic        ramp_rst,
+    output logic        gain,
+    output logic [11:0] code,
+    output logic        valid,
+    output logic        over,
+    output logic        under
+);
+
+    // Phase lengths in clock counts
+    localparam int RESET_COUNTS       = 50;
+    localparam int SETTLE_COUNTS      = 50;
+    localparam int RELEASE_COUNTS     = 20;
+    localparam int RESET_RAMP_COUNTS  = 64;
+    localparam int TRANSFER_COUNTS    = 150;
+    localparam int SIGNAL_RAMP_COUNTS = 1088;
+    localparam int OUT_COUNTS         = 25;
+
+    // Release and transfer timing within their phases
+    localparam int AZ_CMP_RELEASE = 2;
+    localparam int RAMP_RETURN    = 3;
+    localparam int TX_START       = 10;
+    localparam int TX_COUNTS      = 50;
+
+    typedef enum logic [3:0] {
+        IDLE,
+        RESET,
+        SETTLE,
+        AZ_FALL,
+        RELEASE,
+        RESET_RAMP,
+        TRANSFER,
+        SIGNAL_RAMP,
+        OUT
+    } phase_t;
+
+    phase_t      phase, phase_next;
+    logic [10:0] count, count_next;
+
+    logic        cmp_meta, cmp_sync;
+    logic [11:0] counter, counter_next;
+    logic        ramp_phase, counting, last;
+    logic        held_next;
+    logic        stopped;
+    logic        under_seen;
+
+    function automatic logic [10:0] last_count(phase_t p);
+        case (p)
+            RESET:       return 11'(RESET_COUNTS - 1);
+            SETTLE:      return 11'(SETTLE_COUNTS - 1);
+            AZ_FALL:     return 11'(FALL_COUNTS - 1);
+            RELEASE:     return 11'(RELEASE_COUNTS - 1);
+            RESET_RAMP:  return 11'(RESET_RAMP_COUNTS - 1);
+            TRANSFER:    return 11'(TRANSFER_COUNTS - 1);
+            SIGNAL_RAMP: return 11'(SIGNAL_RAMP_COUNTS - 1);
+            OUT:         return 11'(OUT_COUNTS - 1);
+            default:     return 11'd0;
+        endcase
+    endfunction
+
+    function automatic phase_t following(phase_t p);
+        case (p)
+            RESET:       return SETTLE;
+            SETTLE:      return AZ_FALL;
+            AZ_FALL:     return RELEASE;
+            RELEASE:     return RESET_RAMP;
+            RESET_RAMP:  return TRANSFER;
+            TRANSFER:    return SIGNAL_RAMP;
+            SIGNAL_RAMP: return OUT;
+            default:     return IDLE;
+        endcase
+    endfunction
+
+    // Sequence through the row
+    always_comb begin
+        phase_next = phase;
+        count_next = count + 11'd1;
+        if (phase == IDLE) begin
+            count_next = '0;
+            if (start)
+                phase_next = RESET;
+        end else if (count == last_count(phase)) begin
+            phase_next = following(phase);
+            count_next = '0;
+        end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            phase <= IDLE;
+            count <= '0;
+        end else begin
+            phase <= phase_next;
+            count <= count_next;
+        end
+    end
+
+    // Register the phase outputs from the next phase and count, so that they
+    // change on the same edge as the phase and never glitch.
+    assign held_next = phase_next == IDLE || phase_next == RESET || phase_next == SETTLE
+                       || phase_next == AZ_FALL;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            px_rst   <= 1'b0;
+            px_tx    <= 1'b0;
+            az_amp   <= 1'b1;
+            az_cmp   <= 1'b1;
+            ramp_rst <= 1'b1;
+            valid    <= 1'b0;
+        end else begin
+            px_rst   <= phase_next == RESET;
+            px_tx    <= phase_next == TRANSFER && count_next >= 11'(TX_START)
+                        && count_next < 11'(TX_START + TX_COUNTS);
+            az_amp   <= held_next;
+            az_cmp   <= held_next || (phase_next == RELEASE && count_next < 11'(AZ_CMP_RELEASE));
+            ramp_rst <= !(phase_next == AZ_FALL || phase_next == RESET_RAMP || phase_next == SIGNAL_RAMP
+                          || (phase_next == RELEASE && count_next < 11'(RAMP_RETURN)));
+            valid    <= phase_next == OUT;
+        end
+    end
+
+    // Synchronize the comparator
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            cmp_meta <= 1'b0;
+            cmp_sync <= 1'b0;
+        end else begin
+            cmp_meta <= cmp;
+            cmp_sync <= cmp_meta;
+        end
+    end
+
+    // Count down on the reset ramp and up on the signal ramp until the first low
+    assign ramp_phase = phase == RESET_RAMP || phase == SIGNAL_RAMP;
+    assign counting   = ramp_phase && !stopped && cmp_sync;
+    assign last       = count == last_count(phase);
+
+    always_comb begin
+        counter_next = counter;
+        if (counting)
+            counter_next = phase == RESET_RAMP ? counter - 12'd1 : counter + 12'd1;
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            counter    <= '0;
+            stopped    <= 1'b0;
+            under_seen <= 1'b0;
+        end else if (phase == IDLE && start) begin
+            counter    <= '0;
+            stopped    <= 1'b0;
+            under_seen <= 1'b0;
+        end else if (ramp_phase) begin
+            counter <= counter_next;
+            if (!cmp_sync)
+                stopped <= 1'b1;
+            if (phase == RESET_RAMP && ((count == '0 && !cmp_sync) || (last && counting)))
+                under_seen <= 1'b1;
+
+            // Rearm for the signal ramp
+            if (last)
+                stopped <= 1'b0;
+        end
+    end
+
+    // Latch the gain range at start
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            gain <= 1'b0;
+        else if (phase == IDLE && start)
+            gain <= gain_hi;
+    end
+
+    // Hold the result from the end of the signal ramp to the next one
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            code  <= '0;
+            over  <= 1'b0;
+            under <= 1'b0;
+        end else if (phase == SIGNAL_RAMP && last) begin
+            code  <= counter_next;
+            over  <= counting;
+            under <= under_seen;
+        end
+    end
+
+endmodule

@@ -1,0 +1,220 @@
+# Column bench figures from a row table
+
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
+set period 4e-9
+set gain_high 4.0
+set lsb_high 122.07e-6
+
+# Report a figure as signoff reads it
+proc figure {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+proc fail {message} {
+    puts stderr "column_post: $message"
+    exit 1
+}
+
+# Sample a column at a time by linear interpolation
+proc sample {table name time} {
+    set times [measure::column $table time]
+    set values [measure::column $table $name]
+    set index [lsearch -bisect -real $times $time]
+    if {$index < 0 || $index >= [llength $times] - 1} {
+        fail "no $name sample at $time s"
+    }
+    set t0 [lindex $times $index]
+    set t1 [lindex $times $index+1]
+    set v0 [lindex $values $index]
+    set v1 [lindex $values $index+1]
+    if {$t1 == $t0} {
+        return $v1
+    }
+    return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+}
+
+# Measure each row's column step, ramp slope and codes
+proc rows {table} {
+    global period
+    set threshold [expr {$::env(SIGNOFF_VDDL) / 2.0}]
+    set timing [measure::row_codes $table $period $threshold]
+    set logic [measure::logic_codes $table $threshold]
+    set found {}
+    foreach row $timing {
+        set reset_start [dict get $row reset_start]
+        set signal_start [dict get $row signal_start]
+        if {![dict exists $row code]} {
+            fail "a row has no comparator crossing in one of its ramps"
+        }
+
+        # column drift from the amplifier's release to the end of the reset ramp
+        set release [measure::first_after [measure::edges [measure::column $table time] [measure::column $table az_amp] $threshold fall] [expr {$reset_start - 30 * $period}]]
+        if {$release eq "" || $release > $reset_start} {
+            fail "no release of az_amp before a reset ramp"
+        }
+        set drift [expr {[sample $table col $release] - [sample $table col [expr {$reset_start + 63 * $period}]]}]
+        dict set row col_settle [expr {abs($drift)}]
+
+        # column step between the end of the reset ramp and the signal ramp
+        set reset_level [sample $table col [expr {$reset_start + 63 * $period}]]
+        set signal_level [sample $table col [expr {$signal_start - 2 * $period}]]
+        dict set row col_step [expr {$reset_level - $signal_level}]
+
+        # ramp slope over the counts that this row converts
+        set flip [expr {$signal_start + ([dict get $row code] + [dict get $row reset_count]) * $period}]
+        set span_start [expr {$signal_start + 8 * $period}]
+        set span_end [expr {max($flip - 4 * $period, $span_start + 16 * $period)}]
+        set drop [expr {[sample $table ramp $span_start] - [sample $table ramp $span_end]}]
+        dict set row slope [expr {$drop / (($span_end - $span_start) / $period)}]
+        lappend found $row
+    }
+    if {[llength $logic] != [llength $found]} {
+        fail "[llength $logic] codes from the logic against [llength $found] rows"
+    }
+    set merged {}
+    foreach row $found codes $logic {
+        set interpolated [dict get $row code]
+        set integer [dict get $codes code]
+        if {[dict get $codes over] || [dict get $codes under]} {
+            fail "a row is flagged over or under (code $integer)"
+        }
+        if {abs($integer - $interpolated) > 1.5} {
+            fail "the logic's code $integer disagrees with the crossing times ($interpolated)"
+        }
+        dict set row code_interpolated $interpolated
+        dict set row code $integer
+        lappend merged $row
+    }
+    return $merged
+}
+
+# Report the dark and mid-scale rows against their measured transfer
+proc conversion {table} {
+    global gain_high lsb_high
+    set found [rows $table]
+    if {[llength $found] != 2} {
+        fail "conversion needs a dark and a mid-scale row, found [llength $found]"
+    }
+    lassign $found dark mid
+    set slope [dict get $mid slope]
+    set errors {}
+    foreach row $found {
+        lappend errors [expr {[dict get $row code] - $gain_high * [dict get $row col_step] / $slope}]
+    }
+    set expected_mid [expr {$gain_high * [dict get $mid col_step] / $slope}]
+    if {$expected_mid < 100} {
+        fail "the mid-scale row converts only $expected_mid codes"
+    }
+    set worst 0.0
+    foreach error $errors {
+        set worst [expr {max($worst, abs($error))}]
+    }
+    figure error_pct [expr {100.0 * $worst / $expected_mid}]
+    figure code_dark [dict get $dark code]
+    figure code_mid [dict get $mid code]
+    figure expected_mid [expr {$expected_mid}]
+    foreach row $found {
+        figure reset_count [dict get $row reset_count]
+    }
+    foreach row $found {
+        figure col_settle_lsb [expr {[dict get $row col_settle] / $lsb_high}]
+    }
+    figure slope_uv_per_count [expr {1e6 * $slope}]
+    figure full_scale_mv [expr {1e3 * 1024 * $slope / $gain_high}]
+    figure col_step_mv [expr {1e3 * [dict get $mid col_step]}]
+}
+
+# Report the end-point linearity of rows at rising levels
+proc linearity {table} {
+    global lsb_high
+    set found [rows $table]
+    if {[llength $found] != 5} {
+        fail "linearity needs five rows, found [llength $found]"
+    }
+    set levels [lmap row $found {dict get $row col_step}]
+    set codes [lmap row $found {dict get $row code_interpolated}]
+    figure inl_lsb [measure::endpoint_inl $levels $codes]
+    foreach row $found {
+        figure reset_count [dict get $row reset_count]
+    }
+}
+
+# Report the ratio of the gains from a high-gain and a low-gain row
+proc gain_ratio {table} {
+    set found [rows $table]
+    if {[llength $found] != 2} {
+        fail "gain_ratio needs a high-gain and a low-gain row, found [llength $found]"
+    }
+    lassign $found high low
+    foreach row $found {
+        if {abs([dict get $row col_step]) < 10e-3} {
+            fail "a gain_ratio row moves the column by only [dict get $row col_step] V"
+        }
+    }
+    set gain_high [expr {[dict get $high code_interpolated] / [dict get $high col_step]}]
+    set gain_low [expr {[dict get $low code_interpolated] / [dict get $low col_step]}]
+    figure ratio [expr {$gain_high / $gain_low}]
+    figure col_step_low_mv [expr {1e3 * [dict get $low col_step]}]
+}
+
+# Report one mismatch sample's dark offset and its gain
+proc fpn {table} {
+    set found [rows $table]
+    if {[llength $found] != 2} {
+        fail "fpn needs a dark and a half-scale row, found [llength $found]"
+    }
+    lassign $found dark half
+    figure offset_lsb [dict get $dark code_interpolated]
+    figure gain [expr {[dict get $half code_interpolated] - [dict get $dark code_interpolated]}]
+    figure code_dark [dict get $dark code]
+    figure code_half [dict get $half code]
+}
+
+# Report the read noise at the floating diffusion from a .noise run's folder
+#
+# The dark row's two crossings lie 214 counts apart: the rest of the reset ramp
+# after count 32, the 150-count transfer and 32 counts of the signal ramp.
+# Quantization adds one uniform error for each of the two counts.
+proc noise {folder} {
+    global period lsb_high
+    set table [measure::read_table [file join $folder density.txt]]
+    set frequencies [measure::column $table frequency]
+    set density [lmap value [measure::column $table inoise_spectrum] {expr {$value ** 2}}]
+    set log [file join $folder run.log]
+    if {![file readable $log]} {
+        fail "no log at $log"
+    }
+    set handle [open $log r]
+    set text [read $handle]
+    close $handle
+    if {![regexp -line {^sf_gain\s*=\s*(\S+)} $text -> sf_gain] || ![string is double -strict $sf_gain] || $sf_gain <= 0} {
+        fail "the log gives no follower gain"
+    }
+    set analog [measure::cds_noise $frequencies $density [expr {214 * $period}]]
+    set lsb_fd [expr {$lsb_high / $sf_gain}]
+    set quantization [expr {$lsb_fd * sqrt(2.0 / 12.0)}]
+    figure read_noise_uv [expr {1e6 * sqrt($analog ** 2 + $quantization ** 2)}]
+    figure analog_noise_uv [expr {1e6 * $analog}]
+    figure quantization_uv [expr {1e6 * $quantization}]
+}
+
+set usage "usage: column_post.tcl conversion|linearity|gain_ratio|fpn|noise TABLE-OR-FOLDER"
+if {[llength $argv] != 2 || [lindex $argv 0] ni {conversion linearity gain_ratio fpn noise}} {
+    fail $usage
+}
+if {![info exists env(SIGNOFF_VDDL)]} {
+    fail "SIGNOFF_VDDL is not set"
+}
+lassign $argv bench path
+puts "column_post: $bench from $path"
+if {$bench eq "noise"} {
+    if {[catch {noise $path} message]} {
+        fail $message
+    }
+    exit 0
+}
+if {[catch {measure::read_table $path} table]} {
+    fail $table
+}
+$bench $table

@@ -1,0 +1,209 @@
+# Column measurements
+
+package require Tcl 8.6
+
+namespace eval measure {
+    namespace export read_table column edges row_codes endpoint_inl cds_noise kt_over_c
+}
+
+# Read a table written by ngspice wrdata with wr_vecnames and wr_singlescale
+proc measure::read_table {path} {
+    if {![file readable $path]} {
+        error "measure: no table at $path"
+    }
+    set handle [open $path r]
+    set lines [split [string trim [read $handle]] "\n"]
+    close $handle
+    if {[llength $lines] < 2} {
+        error "measure: $path holds no data"
+    }
+
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    set columns [dict create]
+    foreach name $names {
+        dict set columns $name {}
+    }
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != [llength $names]} {
+            error "measure: $path line $number has [llength $words] fields, not [llength $names]"
+        }
+        foreach name $names word $words {
+            if {![string is double -strict $word] || $word != $word} {
+                error "measure: $path line $number: '$word' is not a number"
+            }
+            dict lappend columns $name $word
+        }
+    }
+    return $columns
+}
+
+# Look up a column by a name that ngspice may have written in another case
+proc measure::column {table name} {
+    foreach key [dict keys $table] {
+        if {[string equal -nocase $key $name]} {
+            return [dict get $table $key]
+        }
+    }
+    error "measure: the table has no column $name (it has [dict keys $table])"
+}
+
+# Find interpolated threshold crossings, direction rise or fall
+proc measure::edges {times values threshold direction} {
+    if {$direction ni {rise fall}} {
+        error "measure: direction must be rise or fall, not $direction"
+    }
+    if {[llength $times] != [llength $values]} {
+        error "measure: [llength $times] times against [llength $values] values"
+    }
+    set found {}
+    set previous_time [lindex $times 0]
+    set previous [lindex $values 0]
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+        set up [expr {$previous < $threshold && $value >= $threshold}]
+        set down [expr {$previous > $threshold && $value <= $threshold}]
+        if {($direction eq "rise" && $up) || ($direction eq "fall" && $down)} {
+            set share [expr {($threshold - $previous) / double($value - $previous)}]
+            lappend found [expr {$previous_time + $share * ($time - $previous_time)}]
+        }
+        set previous_time $time
+        set previous $value
+    }
+    return $found
+}
+
+# Return the first element of a sorted list that lies after a time
+proc measure::first_after {list time} {
+    foreach item $list {
+        if {$item > $time} {
+            return $item
+        }
+    }
+    return {}
+}
+
+# Take the codes of each row from the logic's ramp_rst and the comparator output
+#
+# Every row has three falling edges of ramp_rst: the fall during auto-zero, the
+# reset ramp and the signal ramp. A row whose comparator never flips in a ramp
+# gets an empty crossing, and the caller decides whether that is an error.
+proc measure::row_codes {table period threshold} {
+    set times [column $table time]
+    set ramp_rst [column $table ramp_rst]
+    set comparator [column $table cmp]
+    set starts [edges $times $ramp_rst $threshold fall]
+    set flips [edges $times $comparator $threshold fall]
+    if {[llength $starts] == 0 || [llength $starts] % 3 != 0} {
+        error "measure: ramp_rst fell [llength $starts] times, not three times a row"
+    }
+
+    set rows {}
+    foreach {fall reset_start signal_start} $starts {
+        set reset_flip [first_after $flips $reset_start]
+        set signal_flip [first_after $flips $signal_start]
+        if {$reset_flip ne "" && $reset_flip > $signal_start} {
+            set reset_flip ""
+        }
+        set row [dict create reset_start $reset_start signal_start $signal_start]
+        if {$reset_flip ne ""} {
+            dict set row reset_count [expr {($reset_flip - $reset_start) / $period}]
+        }
+        if {$reset_flip ne "" && $signal_flip ne ""} {
+            set up [expr {($signal_flip - $signal_start) / $period}]
+            dict set row code [expr {$up - [dict get $row reset_count]}]
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+# Read the logic's code and flags at the end of each valid pulse
+proc measure::logic_codes {table threshold} {
+    set times [column $table time]
+    set valid [column $table valid]
+    set ends [edges $times $valid $threshold rise]
+    set found {}
+    foreach end $ends {
+        set index [lsearch -bisect -real $times $end]
+        incr index 2
+        set code 0
+        for {set bit 11} {$bit >= 0} {incr bit -1} {
+            set level [lindex [column $table code$bit] $index]
+            set code [expr {2 * $code + ($level > $threshold)}]
+        }
+        if {$code >= 2048} {
+            incr code -4096
+        }
+        set row [dict create code $code]
+        foreach flag {over under} {
+            dict set row $flag [expr {[lindex [column $table $flag] $index] > $threshold}]
+        }
+        lappend found $row
+    }
+    return $found
+}
+
+# Largest distance of codes from the line through the first and the last
+proc measure::endpoint_inl {levels codes} {
+    if {[llength $levels] != [llength $codes] || [llength $levels] < 3} {
+        error "measure: end-point linearity needs three or more level and code pairs"
+    }
+    set first_level [lindex $levels 0]
+    set last_level [lindex $levels end]
+    if {$first_level == $last_level} {
+        error "measure: the end levels are equal"
+    }
+    set slope [expr {([lindex $codes end] - [lindex $codes 0]) / double($last_level - $first_level)}]
+    set worst 0.0
+    foreach level $levels code $codes {
+        set line [expr {[lindex $codes 0] + $slope * ($level - $first_level)}]
+        set worst [expr {max($worst, abs($code - $line))}]
+    }
+    return $worst
+}
+
+# Integrate a noise density through the CDS transfer 4 sin^2(pi f T)
+#
+# density is in V^2/Hz at each frequency. The transfer swings faster than a
+# logarithmic sweep resolves, so each interval takes the mean density times the
+# exact integral of the transfer over it. With interval 0 the transfer is left
+# out, which gives the plain integrated noise. Returns the rms in volts.
+proc measure::cds_noise {frequencies density interval} {
+    if {[llength $frequencies] != [llength $density] || [llength $frequencies] < 2} {
+        error "measure: the noise density needs two or more points"
+    }
+    set pi [expr {acos(-1)}]
+    set total 0.0
+    set previous_frequency ""
+    foreach frequency $frequencies value $density {
+        if {![string is double -strict $value] || ![string is double -strict $frequency]
+                || $value != $value || $frequency != $frequency} {
+            error "measure: '$value' at '$frequency' is not a number"
+        }
+        if {$value < 0 || $frequency < 0} {
+            error "measure: negative noise density or frequency ($value at $frequency Hz)"
+        }
+        if {$previous_frequency ne ""} {
+            if {$frequency <= $previous_frequency} {
+                error "measure: frequencies do not rise at $frequency Hz"
+            }
+            if {$interval > 0} {
+                set weight [expr {2.0 * ($frequency - $previous_frequency)
+                    - (sin(2 * $pi * $frequency * $interval) - sin(2 * $pi * $previous_frequency * $interval)) / ($pi * $interval)}]
+            } else {
+                set weight [expr {$frequency - $previous_frequency}]
+            }
+            set total [expr {$total + 0.5 * ($value + $previous_value) * $weight}]
+        }
+        set previous_frequency $frequency
+        set previous_value $value
+    }
+    return [expr {sqrt($total)}]
+}
+
+# Give kT/C in V^2, the sampled noise of a capacitor
+proc measure::kt_over_c {capacitance kelvin} {
+    return [expr {1.380649e-23 * $kelvin / $capacitance}]
+}
