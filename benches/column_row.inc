@@ -1,6 +1,12 @@
 * Column row bench
-* A deck that includes this drives start_a and gain_hi_a (0 to vddl), adds its
-* photodiode charge into pd, sets mm_pixel and mm_ramp, and runs .tran.
+* A deck that includes this drives start_a and gain_hi_a (0 to vddl), draws
+* each row's photodiode charge out of xpd.well, sets mm_pixel and mm_ramp, and
+* gives the run's length in .csparam tstop. The transient keeps its largest
+* step under the 1 ns d_cosim delay. Longer steps
+* are cut back by d_cosim, and the solver then stalls at a phase edge. The
+* transient starts with uic, because the floating diffusion and the photodiode
+* hold no DC level and the operating point does not converge. The first row
+* starts at 2.5 us, after the ramp's 0.5 uA mirror has charged its gates.
 
 .include ../cells/core.spice
 .include ../cells/column.spice
@@ -61,9 +67,15 @@ C2 line 0 2.5p
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-run
+tran 0.1n $&tstop 0 0.9n uic
+
+* column power over the first whole row, references drawn from vdda
+meas tran vdda_ua avg i(Vdda) from=2.5u to=8.5u
+meas tran vddl_ua avg i(Vddl) from=2.5u to=8.5u
+let column_uw = -1e6 * (vdda_ua * v(vdda_src)[0] + vddl_ua * v(vddl_src)[0])
+echo "column_uw = $&column_uw"
 let ramp_rst = v(ramp_rst_d)
 let az_amp = v(az_amp_d)
-wrdata rows.txt ramp_rst az_amp cmp col ramp valid over under code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11
+wrdata rows.txt ramp_rst az_amp cmp col ramp
 rusage time
 .endc

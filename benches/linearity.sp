@@ -4,19 +4,20 @@ Column linearity: five high-gain rows from 5 to 85 percent of full scale
 .include column_row.inc
 
 * five rows in high gain
-Vstart start_a 0 pwl(0 0 40n 0 40.3n {vddl} 80n {vddl} 80.3n 0
-+ 6.04u 0 6.0403u {vddl} 6.08u {vddl} 6.0803u 0
-+ 12.04u 0 12.0403u {vddl} 12.08u {vddl} 12.0803u 0
-+ 18.04u 0 18.0403u {vddl} 18.08u {vddl} 18.0803u 0
-+ 24.04u 0 24.0403u {vddl} 24.08u {vddl} 24.0803u 0)
+Vstart start_a 0 pwl(0 0
++ 2.5u 0 2.5003u {vddl} 2.54u {vddl} 2.5403u 0
++ 8.5u 0 8.5003u {vddl} 8.54u {vddl} 8.5403u 0
++ 14.5u 0 14.5003u {vddl} 14.54u {vddl} 14.5403u 0
++ 20.5u 0 20.5003u {vddl} 20.54u {vddl} 20.5403u 0
++ 26.5u 0 26.5003u {vddl} 26.54u {vddl} 26.5403u 0)
 Vgain gain_hi_a 0 {vddl}
 
 * signal charge of each row, collected before its transfer
-Ipd pd 0 pwl(0 0
-+ 0.1u 0 0.1005u {0.05*q_fs/200n} 0.3u {0.05*q_fs/200n} 0.3005u 0
-+ 6.1u 0 6.1005u {0.25*q_fs/200n} 6.3u {0.25*q_fs/200n} 6.3005u 0
-+ 12.1u 0 12.1005u {0.45*q_fs/200n} 12.3u {0.45*q_fs/200n} 12.3005u 0
-+ 18.1u 0 18.1005u {0.65*q_fs/200n} 18.3u {0.65*q_fs/200n} 18.3005u 0
-+ 24.1u 0 24.1005u {0.85*q_fs/200n} 24.3u {0.85*q_fs/200n} 24.3005u 0)
+Ipd xpd.well 0 pwl(0 0
++ 2.56u 0 2.5605u {0.05*q_fs/200n} 2.76u {0.05*q_fs/200n} 2.7605u 0
++ 8.56u 0 8.5605u {0.25*q_fs/200n} 8.76u {0.25*q_fs/200n} 8.7605u 0
++ 14.56u 0 14.5605u {0.45*q_fs/200n} 14.76u {0.45*q_fs/200n} 14.7605u 0
++ 20.56u 0 20.5605u {0.65*q_fs/200n} 20.76u {0.65*q_fs/200n} 20.7605u 0
++ 26.56u 0 26.5605u {0.85*q_fs/200n} 26.76u {0.85*q_fs/200n} 26.7605u 0)
 
-.tran 0.1n 29.4u 0 0.9n
+.csparam tstop=31.9u

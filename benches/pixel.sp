@@ -1,7 +1,4 @@
-Pixel reset, dark transfer and charge transfer
-* Three pixels share the row lines, each with its own column load and 2 pF
-* column line: a dark one, a lit one and one that takes a known test charge
-* through its open transfer gate, which gives C_FD in the same run.
+Pixel reset and transfer
 
 .include photodiode.inc
 
@@ -13,17 +10,18 @@ Pixel reset, dark transfer and charge transfer
 .csparam qsig=4f
 .param iref=1.375u
 
-* power-up, so the run starts from rest
+* power up from rest
 Vdda vdda 0 PWL(0 0 2n {vdd})
 
-* Row lines. The shutter opens tx from power-up until 50 ns after rst falls,
-* so the photodiode node is left as a dark transfer at the reset level leaves
-* it. Then the plan's row: rst for 200 ns, 200 ns of settling, tx for 150 ns.
+* Drive the row lines. The shutter holds tx open from power-up until 50 ns
+* after rst falls, so the photodiode node starts the row as a dark transfer
+* at the reset level leaves it. The row itself is rst for 200 ns, 200 ns of
+* settling, then tx for 150 ns and 440 ns of settling.
 Vsel sel_drive 0 PWL(0 0 5n 0 6n {vdd})
 Vrst rst_drive 0 PWL(0 0 5n 0 6n {vdd} 205n {vdd} 206n 0)
 Vtx tx_drive 0 PWL(0 0 2n {vdd} 255n {vdd} 256n 0 405n 0 406n {vdd} 555n {vdd} 556n 0)
 
-* RC of a 2048-pixel row line
+* load them as 2048-pixel row lines
 Rsel sel_drive sel 2k
 Csel sel 0 2p
 Rrst rst_drive rst 2k
@@ -47,7 +45,8 @@ Iref_lit vdda ib_lit PWL(0 0 2n {iref})
 Rref_lit vdda ib_lit 1G
 Ccol_lit col_lit 0 2p
 
-* test pixel, qsig pulled out of pd while tx is open
+* Test pixel. qsig is pulled out of pd while tx is open, so its fd step
+* gives C_FD in the same run without going through the photodiode model.
 Xpd_test pd_test 0 photodiode
 Itest pd_test 0 PULSE(0 {qsig/60n} 430n 0.5n 0.5n 59.5n 1)
 Xtest vdda pd_test tx rst sel col_test 0 pixel
@@ -60,7 +59,7 @@ Ccol_test col_test 0 2p
 save v(xdark.fd) v(xlit.fd) v(xtest.fd) v(col_dark) v(col_lit)
 tran 0.5n 1000n uic
 
-* levels before and after the transfer
+* take the levels before and after the transfer
 meas tran fd_reset_v find v(xdark.fd) at=400n
 meas tran col_reset_v find v(col_dark) at=400n
 meas tran fd_dark_end find v(xdark.fd) at=995n
@@ -71,12 +70,12 @@ meas tran col_lit_end find v(col_lit) at=995n
 meas tran fd_test_start find v(xtest.fd) at=400n
 meas tran fd_test_end find v(xtest.fd) at=995n
 
-* follower gain and the dark step in high-gain LSB at fd
+* express the dark step in high-gain LSB at fd
 let sf_gain = (col_lit_start - col_lit_end)/(fd_lit_start - fd_lit_end)
 let dark_step = fd_dark_end - fd_reset_v
 let dark_shift_lsb = abs(dark_step)*sf_gain/122e-6
 
-* C_FD from the test charge, then the lit step against qsig/C_FD
+* compare the lit step with qsig/C_FD
 let c_fd = qsig/(fd_test_start - fd_test_end + dark_step)
 let c_fd_ff = c_fd*1e15
 let charge_error_pct = 100*abs((fd_lit_start - fd_lit_end + dark_step)*c_fd/qsig - 1)

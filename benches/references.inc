@@ -1,7 +1,8 @@
 * Column supplies and references
 
-* reference values
-.param ib_load=5u ib_amp=1u ib_cmp=1u iramp_ref=0.5u vramp0_ref=1.8
+* reference values, and the charge of a high-gain full scale
+.param ib_load=1.375u ib_amp=1u ib_cmp=1u iramp_ref=0.5u vramp0_ref=1.8
+.param q_fs=4.4f
 
 * supplies through their source impedance
 Vdda vdda_src 0 {vdd}
@@ -18,16 +19,16 @@ Rrow vrow_src vrow 0.5
 * references, each with its mirror's output impedance and wire
 Iload vdda ibias_load {ib_load}
 Rload_ref vdda ibias_load 1G
-Cload_ref ibias_load 0 0.5p
+Cload_ref ibias_load 0 0.2p
 Iamp vdda ibias_amp {ib_amp}
 Ramp_ref vdda ibias_amp 1G
-Camp_ref ibias_amp 0 0.5p
+Camp_ref ibias_amp 0 0.2p
 Icmp vdda ibias_cmp {ib_cmp}
 Rcmp_ref vdda ibias_cmp 1G
-Ccmp_ref ibias_cmp 0 0.5p
+Ccmp_ref ibias_cmp 0 0.2p
 Iramp vdd_ramp iramp {iramp_ref}
 Rramp_ref vdd_ramp iramp 1G
-Cramp_ref iramp 0 0.5p
+Cramp_ref iramp 0 0.2p
 Vramp0 vramp0_src 0 {vramp0_ref}
 Rvramp0 vramp0_src vramp0 1k
 Cvramp0 vramp0 0 2p

@@ -3,6 +3,6 @@
 XMshift ibias vdda shift vss sg13_hv_nmos w=0.5u l=22u $ triode level shift of about 0.3 V at tt, sets the sink's drain near 0.2 V
 XMcref shift ibias midref vss sg13_hv_nmos w=6u l=0.5u $ one cascode finger, so the reference sees the sink's Vds
 XMbref midref shift vss vss sg13_hv_nmos w=32u l=2u ng=2 $ two sink fingers, 1:4 mirror from ibias
-XMcas col ibias mid vss sg13_hv_nmos w=24u l=0.5u ng=4 $ W/L of 48, Vdsat near 0.1 V, narrow to keep col off its gate
+XMcas col ibias mid vss sg13_hv_nmos w=24u l=0.5u ng=4 $ W/L of 48, Vdsat 0.10 to 0.13 V, narrow so that col couples little into ibias
 XMsink mid shift vss vss sg13_hv_nmos w=128u l=2u ng=8 $ W/L of 64 near weak inversion, 256 um2 for about 3 % current sigma
 .ends colload

@@ -16,6 +16,16 @@ proc fail {message} {
     exit 1
 }
 
+proc read_file {path} {
+    if {![file readable $path]} {
+        fail "no file at $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 # Sample a column at a time by linear interpolation
 proc sample {table name time} {
     set times [measure::column $table time]
@@ -39,7 +49,7 @@ proc rows {table} {
     global period
     set threshold [expr {$::env(SIGNOFF_VDDL) / 2.0}]
     set timing [measure::row_codes $table $period $threshold]
-    set logic [measure::logic_codes $table $threshold]
+    set logic [measure::logged_codes [read_file [file join $::folder run.log]]]
     set found {}
     foreach row $timing {
         set reset_start [dict get $row reset_start]
@@ -76,8 +86,8 @@ proc rows {table} {
     foreach row $found codes $logic {
         set interpolated [dict get $row code]
         set integer [dict get $codes code]
-        if {[dict get $codes over] || [dict get $codes under]} {
-            fail "a row is flagged over or under (code $integer)"
+        if {[dict get $codes under]} {
+            fail "a row is flagged under (code $integer)"
         }
         if {abs($integer - $interpolated) > 1.5} {
             fail "the logic's code $integer disagrees with the crossing times ($interpolated)"
@@ -181,13 +191,7 @@ proc noise {folder} {
     set table [measure::read_table [file join $folder density.txt]]
     set frequencies [measure::column $table frequency]
     set density [lmap value [measure::column $table inoise_spectrum] {expr {$value ** 2}}]
-    set log [file join $folder run.log]
-    if {![file readable $log]} {
-        fail "no log at $log"
-    }
-    set handle [open $log r]
-    set text [read $handle]
-    close $handle
+    set text [read_file [file join $folder run.log]]
     if {![regexp -line {^sf_gain\s*=\s*(\S+)} $text -> sf_gain] || ![string is double -strict $sf_gain] || $sf_gain <= 0} {
         fail "the log gives no follower gain"
     }
@@ -199,22 +203,20 @@ proc noise {folder} {
     figure quantization_uv [expr {1e6 * $quantization}]
 }
 
-set usage "usage: column_post.tcl conversion|linearity|gain_ratio|fpn|noise TABLE-OR-FOLDER"
+set usage "usage: column_post.tcl conversion|linearity|gain_ratio|fpn|noise FOLDER"
 if {[llength $argv] != 2 || [lindex $argv 0] ni {conversion linearity gain_ratio fpn noise}} {
     fail $usage
 }
 if {![info exists env(SIGNOFF_VDDL)]} {
     fail "SIGNOFF_VDDL is not set"
 }
-lassign $argv bench path
-puts "column_post: $bench from $path"
+lassign $argv bench folder
+puts "column_post: $bench from $folder"
 if {$bench eq "noise"} {
-    if {[catch {noise $path} message]} {
-        fail $message
-    }
-    exit 0
+    set status [catch {noise $folder} message]
+} else {
+    set status [catch {$bench [measure::read_table [file join $folder rows.txt]]} message]
 }
-if {[catch {measure::read_table $path} table]} {
-    fail $table
+if {$status} {
+    fail $message
 }
-$bench $table

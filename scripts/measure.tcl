@@ -3,7 +3,7 @@
 package require Tcl 8.6
 
 namespace eval measure {
-    namespace export read_table column edges row_codes endpoint_inl cds_noise kt_over_c
+    namespace export read_table column edges row_codes logged_codes endpoint_inl cds_noise kt_over_c
 }
 
 # Read a table written by ngspice wrdata with wr_vecnames and wr_singlescale
@@ -119,28 +119,18 @@ proc measure::row_codes {table period threshold} {
     return $rows
 }
 
-# Read the logic's code and flags at the end of each valid pulse
-proc measure::logic_codes {table threshold} {
-    set times [column $table time]
-    set valid [column $table valid]
-    set ends [edges $times $valid $threshold rise]
+# Read the codes that the logic reported at each signal crossing
+proc measure::logged_codes {text} {
     set found {}
-    foreach end $ends {
-        set index [lsearch -bisect -real $times $end]
-        incr index 2
-        set code 0
-        for {set bit 11} {$bit >= 0} {incr bit -1} {
-            set level [lindex [column $table code$bit] $index]
-            set code [expr {2 * $code + ($level > $threshold)}]
+    foreach line [split $text "\n"] {
+        if {[regexp {^row_code = (\S+) row_under = (\S+)\s*$} $line -> code under]} {
+            if {![string is integer -strict $code] || $under ni {0 1}} {
+                error "measure: garbled code line '$line'"
+            }
+            lappend found [dict create code $code under $under]
+        } elseif {[string match *row_code* $line]} {
+            error "measure: garbled code line '$line'"
         }
-        if {$code >= 2048} {
-            incr code -4096
-        }
-        set row [dict create code $code]
-        foreach flag {over under} {
-            dict set row $flag [expr {[lindex [column $table $flag] $index] > $threshold}]
-        }
-        lappend found $row
     }
     return $found
 }

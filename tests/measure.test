@@ -107,33 +107,18 @@ test rows-4 {a table without whole rows fails} -body {
     measure::row_codes [measure::read_table $path] 4e-9 0.6
 } -returnCodes error -match glob -result {*fell 2 times*}
 
-test logic-1 {code bits are read as two's complement after valid} -body {
-    set names {time valid over under}
-    for {set bit 0} {$bit < 12} {incr bit} {
-        lappend names code$bit
-    }
-    # code 5 in the first row, -3 in the second
-    set rows {}
-    foreach {time valid bits} {
-        0 0 {0 0 0 0 0 0 0 0 0 0 0 0}
-        1 0 {1 0 1 0 0 0 0 0 0 0 0 0}
-        2 1 {1 0 1 0 0 0 0 0 0 0 0 0}
-        3 1 {1 0 1 0 0 0 0 0 0 0 0 0}
-        4 1 {1 0 1 0 0 0 0 0 0 0 0 0}
-        5 0 {1 0 1 1 1 1 1 1 1 1 1 1}
-        6 1 {1 0 1 1 1 1 1 1 1 1 1 1}
-        7 1 {1 0 1 1 1 1 1 1 1 1 1 1}
-        8 1 {1 0 1 1 1 1 1 1 1 1 1 1}
-    } {
-        set levels {}
-        foreach bit $bits {
-            lappend levels [expr {1.2 * $bit}]
-        }
-        lappend rows [list $time [expr {1.2 * $valid}] 0 0 {*}$levels]
-    }
-    set path [write_table [makeFile {} bits.txt] $names $rows]
-    lmap row [measure::logic_codes [measure::read_table $path] 0.6] {dict get $row code}
-} -result {5 -3}
+test logged-1 {codes are read from the logic's report lines, negative ones too} -body {
+    set text "Doing analysis\nreset_count = 31\nrow_code = 512 row_under = 0\nrow_code = -3 row_under = 1\n"
+    lmap row [measure::logged_codes $text] {list [dict get $row code] [dict get $row under]}
+} -result {{512 0} {-3 1}}
+
+test logged-2 {a garbled report line fails} -body {
+    measure::logged_codes "row_code = 5x row_under = 0\n"
+} -returnCodes error -match glob -result {*garbled*}
+
+test logged-3 {a cut report line fails} -body {
+    measure::logged_codes "row_code = 5\n"
+} -returnCodes error -match glob -result {*garbled*}
 
 test inl-1 {a straight line has no end-point error} -body {
     near [measure::endpoint_inl {0.05 0.25 0.45 0.65 0.85} {50 250 450 650 850}] 0 1e-9

@@ -4,7 +4,7 @@
 
 module column_logic_tb;
 
-    localparam int FALL_COUNTS = 24;
+    localparam int FALL_COUNTS = 34;
     localparam int NEVER       = -1;
 
     logic        clk = 1'b0;
