@@ -3,7 +3,35 @@
 BUILD := build
 RTL   := rtl/column_logic.sv
 
-.PHONY: cosim logic clean
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all row test tcl logic cosim signoff clean
+
+all: cosim
+
+# Main job: a dark and a mid-scale high-gain row at typical, with their codes
+row: cosim
+	signoff sim signoff/column.toml conversion --corner tt
+
+# Everything that CI runs; signoff's verdict is its last line for each configuration
+test: cosim
+	@pass=0; fail=0; \
+	for step in tcl logic signoff; do \
+	    if $(MAKE) --no-print-directory $$step; then pass=$$((pass + 1)); \
+	    else fail=$$((fail + 1)); echo "test: $$step failed"; fi; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	echo "test: $$pass passed, $$fail failed"; \
+	[ $$fail -eq 0 ]
+
+tcl:
+	tclsh tests/measure.test
+
+signoff: cosim
+	@for config in $(CONFIGS); do \
+	    echo "signoff run $$config"; \
+	    signoff run $$config || exit 1; \
+	done
 
 cosim: $(BUILD)/column_cosim.vvp
 

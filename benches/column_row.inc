@@ -22,6 +22,13 @@ Ccol col 0 2p
 * photodiode
 Xpd pd 0 photodiode
 
+* Start the floating diffusion between its reset levels at the corners.
+* From 0 V the column line would jump by its whole reset level at the first
+* row, and the column load's cascode gate would still be recovering from that
+* kick when the amplifier samples.
+* The kit's capacitor holds its charge on an inner node behind 55 mOhm.
+.ic v(xcol.xpixel.fd)=2.5 v(xcol.xpixel.xcfd.1)=2.5
+
 * logic in Icarus, clock inside; the first node of each list is the top bit
 Vrst_n rst_n_a 0 pwl(0 0 20n 0 20.3n {vddl})
 Alogic_in [rst_n_a start_a gain_hi_a cmp] [rst_n_d start_d gain_hi_dig cmp_dig] logic_in

@@ -49,6 +49,10 @@ let x_hold = v(xcol.xcore.x)
 let out_hold = v(xcol.xcore.out)
 let first_hold = v(xcol.xcore.xcmp.first)
 print fd_hold g_hold x_hold out_hold
+set out_hold = "$&out_hold"
+set g_hold = "$&g_hold"
+set x_hold = "$&x_hold"
+set first_hold = "$&first_hold"
 
 * release the pixel, amplifier and comparator, and tie the held nodes
 alter vfd dc = fd_hold
@@ -59,21 +63,32 @@ alter vrst dc = 0
 alter vaz_amp dc = 0
 alter vaz_cmp dc = 0
 
-* check that the hold state keeps the reset state's levels
+* the off switches leak into the ties, so move each tie once by the shift it
+* gave, and check that the hold state keeps the reset state's levels
 op
-let out_shift_mv = 1e3 * abs(v(xcol.xcore.out) - out_hold)
-let x_shift_mv = 1e3 * abs(v(xcol.xcore.x) - x_hold)
-let first_shift_mv = 1e3 * abs(v(xcol.xcore.xcmp.first) - first_hold)
+let g_shift = v(xcol.xcore.xamp.g) - $g_hold
+let x_shift = v(xcol.xcore.x) - $x_hold
+alter vtie_g dc = $g_hold - g_shift
+alter vtie_x dc = $x_hold - x_shift
+op
+let out_shift_mv = 1e3 * abs(v(xcol.xcore.out) - $out_hold)
+let x_shift_mv = 1e3 * abs(v(xcol.xcore.x) - $x_hold)
+let first_shift_mv = 1e3 * abs(v(xcol.xcore.xcmp.first) - $first_hold)
 print out_shift_mv x_shift_mv first_shift_mv
 
-* follower gain for the quantization term
-ac lin 1 1k 1k
+* follower gain for the quantization term, and the gain from the floating
+* diffusion to the comparator's first stage above the ties' corners
+ac lin 1 10k 10k
 let sf_gain = mag(v(col))
 let hold_gain = mag(v(xcol.xcore.xcmp.first))
 print sf_gain hold_gain
 
-* noise at the comparator's first stage, referred to the floating diffusion
+* noise at the comparator's first stage; the script weights it by the CDS
+* transfer and refers it to the floating diffusion through hold_gain. The
+* input-referred spectrum is written too, but it rises without bound above
+* the column's bandwidth and is not integrated.
 noise v(xcol.xcore.xcmp.first) vfd dec 40 1 10G
-setplot noise1
-wrdata density.txt inoise_spectrum
+* the spectrum is the plot before the integrated noise
+setplot previous
+wrdata density.txt onoise_spectrum inoise_spectrum
 .endc

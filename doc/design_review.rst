@@ -93,8 +93,10 @@ and S2.
      - Noise bench. In the hold state the virtual ground and x are held only by
        capacitors and open switches, so the operating point is set by leakage.
      - makes read noise meaningless
-     - The noise deck ties each such node to its hold level through 10 GOhm.
-       The reset kT/C of each switch appears in both counts and cancels.
+     - The noise deck ties each such node to its hold level through 10 GOhm,
+       and moves each tie once by the shift that the off switches' leakage
+       gives. The reset kT/C of each switch appears in both counts and
+       cancels.
      - The noise bench prints the operating points of out and x. The test
        ``noise-1`` of ``tests/measure.test`` integrates a known RC to kT/C.
    * - S1
@@ -102,9 +104,9 @@ and S2.
        crossing to count 63, and a sample one count slower misses the window
        while the offset row, read from interpolated edges, still passes.
      - yield loss
-     - The ramp falls 24 counts during auto-zero, so the fall, the release
-       counts, the comparator delay and the synchronizer centre the crossing
-       near count 32. A row whose code is flagged, or whose logic code differs
+     - The comparator's delay is about 10 ns (2.5 counts) at every corner.
+       The ramp falls 37 counts during auto-zero, so the fall, the ramp's
+       return, the delay and the synchronizer put the crossing near count 32. A row whose code is flagged, or whose logic code differs
        from its interpolated code by more than 1.5, fails its bench.
      - ``reset_count`` at every corner (row ``reset_window``), and the check
        in ``scripts/column_post.tcl`` that every bench of rows applies,
@@ -113,7 +115,9 @@ and S2.
      - No bench reaches the low-gain full scale, where the column load has
        the least headroom.
      - misses the saturation requirement unseen
-     - The colload bench holds col at the low-gain full-scale level (0.25 V)
-       and below (0.20 V) at every corner, and the gain_ratio bench converts a
-       large low-gain step.
+     - The follower runs near weak inversion with a large floating-diffusion
+       capacitance, so the column line's reset level is 1.06 V or more and the
+       low-gain full scale 0.56 V or more. The colload bench takes the margin
+       500 mV below the reset level that the pixel gives at each corner, and
+       the gain_ratio bench converts a low-gain step of 0.9 of full scale.
      - ``colload_margin_mv`` at every corner (row ``colload_margin``).

@@ -1,7 +1,7 @@
 // Column conversion control
 
 module column_logic #(
-    parameter int FALL_COUNTS = 34
+    parameter int FALL_COUNTS = 37
 ) (
     input  logic        clk,
     input  logic        rst_n,

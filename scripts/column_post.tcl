@@ -190,13 +190,17 @@ proc noise {folder} {
     global period lsb_high
     set table [measure::read_table [file join $folder density.txt]]
     set frequencies [measure::column $table frequency]
-    set density [lmap value [measure::column $table inoise_spectrum] {expr {$value ** 2}}]
     set text [read_file [file join $folder run.log]]
-    if {![regexp -line {^sf_gain\s*=\s*(\S+)} $text -> sf_gain] || ![string is double -strict $sf_gain] || $sf_gain <= 0} {
-        fail "the log gives no follower gain"
+    foreach name {sf_gain hold_gain} {
+        if {![regexp -line "^$name\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value] || $value <= 0} {
+            fail "the log gives no $name"
+        }
+        set gains($name) $value
     }
+    # output noise at the first stage, referred to the floating diffusion
+    set density [lmap value [measure::column $table onoise_spectrum] {expr {($value / $gains(hold_gain)) ** 2}}]
     set analog [measure::cds_noise $frequencies $density [expr {214 * $period}]]
-    set lsb_fd [expr {$lsb_high / $sf_gain}]
+    set lsb_fd [expr {$lsb_high / $gains(sf_gain)}]
     set quantization [expr {$lsb_fd * sqrt(2.0 / 12.0)}]
     figure read_noise_uv [expr {1e6 * sqrt($analog ** 2 + $quantization ** 2)}]
     figure analog_noise_uv [expr {1e6 * $analog}]

@@ -191,4 +191,7 @@ test noise-6 {frequencies out of order fail} -body {
     measure::cds_noise {1 3 2} {1e-16 1e-16 1e-16} 0
 } -returnCodes error -match glob -result {*do not rise*}
 
+# cleanupTests clears the counts, so keep the failures for the exit code
+set failures $::tcltest::numTests(Failed)
 cleanupTests
+exit [expr {$failures != 0}]
