@@ -1,12 +1,4 @@
 * Column row bench
-* A deck that includes this drives start_a and gain_hi_a (0 to vddl), draws
-* each row's photodiode charge out of xpd.well, sets mm_pixel and mm_ramp, and
-* gives the run's length in .csparam tstop. The transient keeps its largest
-* step under the 1 ns d_cosim delay. Longer steps
-* are cut back by d_cosim, and the solver then stalls at a phase edge. The
-* transient starts with uic, because the floating diffusion and the photodiode
-* hold no DC level and the operating point does not converge. The first row
-* starts at 2.5 us, after the ramp's 0.5 uA mirror has charged its gates.
 
 .include ../cells/core.spice
 .include ../cells/column.spice
@@ -74,6 +66,12 @@ C2 line 0 2.5p
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
+
+* Keep the largest step under the 1 ns d_cosim delay, because d_cosim cuts a
+* longer step back and the solver then stalls at a phase edge. Start with uic,
+* because the floating diffusion and the photodiode hold no DC level and the
+* operating point does not converge. The deck sets tstop, and its first row
+* starts at 2.5 us, once the ramp's 0.5 uA mirror has charged its gates.
 tran 0.1n $&tstop 0 0.9n uic
 
 * column power over the first whole row, references drawn from vdda

@@ -17,18 +17,18 @@ Every figure below comes from the transistor schematic (no layout is drawn yet),
 
 | Figure | Bench | Typical | Range over corners | Limit |
 |---|---|---|---|---|
-| Conversion error, dark and mid-scale | conversion | 0.28% | 0.16 to 0.58% | 3% at tt, 15% |
-| Dark code, high gain | conversion | 24 | 23 to 31 | |
-| Mid-scale code (0.5 of full scale) | conversion | 472 | 461 to 482 | |
-| Reset crossing in its 64-count window | conversion | 30.9 counts | 25.5 to 32.2 | 32 ± 8 |
-| Column line settling at the amplifier's release | conversion | 0.08 LSB | 0.11 to 0.25 | 0.25 LSB |
+| Conversion error, dark and mid-scale | conversion | 0.06% | 0.06 to 0.58% | 3% at tt, 15% |
+| Dark code, high gain | conversion | 24 | 22 to 32 | |
+| Mid-scale code (0.5 of full scale) | conversion | 473 | 461 to 481 | |
+| Reset crossing in its 64-count window | conversion | 33.6 counts | 30.0 to 34.9 | 32 ± 8 |
+| Column line settling at the amplifier's release | conversion | 0.06 LSB | 0.06 to 0.21 | 0.25 LSB |
 | Ramp slope | conversion | 488 uV/count | 444 to 542 | |
 | High-gain full scale on the column line | conversion | 124.9 mV | 113.6 to 138.6 | |
-| Column power, ramp and counter excluded | conversion | 77 uW | 64 to 94 | 150 uW at tt |
+| Column power, ramp and counter excluded | conversion | 77 uW | 64 to 92 | 150 uW at tt |
 | End-point linearity, five levels | linearity | 0.04 LSB | 0.09 to 0.84 | 3 LSB at tt, 8 LSB |
 | Gain ratio | gain_ratio | 3.999 | 3.995 to 3.999 | 4.00 ± 2% |
-| Offset sigma, 30 samples | fpn | 0.059 LSB | | 0.5 LSB |
-| Gain sigma over mean, 30 samples | fpn | 0.121% | | 0.15% |
+| Offset sigma, 30 samples | fpn | 0.059 LSB | 0.042 to 0.169 | 0.5 LSB |
+| Gain sigma over mean, 30 samples | fpn | 0.121% | 0.121 to 0.146% | 0.15% |
 | Read noise at the floating diffusion | noise | 262 uV rms | 239 to 290 | 450 uV rms |
 | Amplifier phase margin, high and low gain | stability | 94, 91 deg | 91 to 94 | 60 deg |
 | Comparator phase margin in auto-zero | stability | 95 deg | 91 to 96 | 60 deg |
@@ -37,7 +37,9 @@ Every figure below comes from the transistor schematic (no layout is drawn yet),
 | Column-load margin at the low-gain full scale | colload | 93 mV | 68 to 179 | 50 mV |
 | Floating-diffusion shift in a dark transfer | pixel | 0.02 LSB | 0.08 to 0.15 | 0.25 LSB |
 
-The read noise is an estimate from `.noise` in the hold state, weighted by the CDS transfer over the 214 counts between the two crossings, with the quantization of both counts added. ngspice has no periodic noise analysis and its devices are silent in a transient. The dark code of about 24 is the transfer gate's channel charge that returns to the photodiode at the end of each transfer and is read out by the next one, so it is a constant black level. Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending`.
+Column power is taken from vdda, with the three bench references, and from vddl. The kit buffers on vddd that drive the phases are left out. The read noise is an estimate from `.noise` in the hold state, weighted by the CDS transfer over the 214 counts between the two crossings, with the quantization of both counts added. ngspice has no periodic noise analysis and its devices are silent in a transient. The dark code of about 24 is the transfer gate's channel charge that returns to the photodiode at the end of each transfer and is read out by the next one, so it is a constant black level. Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending`.
+
+The kit's MOS subcircuits compute junction areas and perimeters from w, l and ng when as is left at 0, which every cell relies on, and the core and column tops carry estimated wire loads on their long nets.
 
 One 5.9 us row of the whole column at tt takes 11.7 s of CPU (the conversion deck run to 8.4 us less the same deck run to its first row at 2.5 us, one ngspice thread).
 
