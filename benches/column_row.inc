@@ -72,7 +72,16 @@ option numdgt=9
 * because the floating diffusion and the photodiode hold no DC level and the
 * operating point does not converge. The deck sets tstop, and its first row
 * starts at 2.5 us, once the ramp's 0.5 uA mirror has charged its gates.
+* The run pauses at the comparator's first falling edge after tlast, in the
+* last signal ramp, and ends 20 ns later, once the synchronized edge
+* has stopped the counter. tstop only bounds a run with no such edge.
+stop when time > $&tlast when v(cmp) < 0.5
 tran 0.1n $&tstop 0 0.9n uic
+let edge = time[length(time) - 1]
+let run_end = edge + 20n
+delete all
+stop when time > $&run_end
+resume
 
 * column power over the first whole row, references drawn from vdda
 meas tran vdda_ua avg i(Vdda) from=2.5u to=8.5u

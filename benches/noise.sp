@@ -11,6 +11,10 @@ Column read noise: .noise of the dark hold state, high gain
 .include photodiode.inc
 .include references.inc
 
+* The reset state's operating point fails to converge at ss_cold without a
+* shunt on every node. At 1e13 Ohm it is a thousand times weaker than the ties.
+.option rshunt=1e13
+
 * static phases, reset state first
 Vaz_amp az_amp_d 0 {vddl}
 Vaz_cmp az_cmp_d 0 {vddl}

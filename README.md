@@ -41,7 +41,7 @@ Column power is taken from vdda, with the three bench references, and from vddl.
 
 The kit's MOS subcircuits compute junction areas and perimeters from w, l and ng when as is left at 0, which every cell relies on, and the core and column tops carry estimated wire loads on their long nets.
 
-One 5.9 us row of the whole column at tt takes 11.7 s of CPU (the conversion deck run to 8.4 us less the same deck run to its first row at 2.5 us, one ngspice thread). The whole of `bash .ci/run` in a fresh clone, with every bench at the four corners and the 30-sample mismatch runs at each, took 2 min 48 s on 8 cores (20 min of CPU). In that run the noise bench's first operating point at ss_cold converged only through ngspice's transient fallback.
+One 5.9 us row of the whole column at tt takes 11.7 s of CPU (the conversion deck run to 8.4 us less the same deck run to its first row at 2.5 us, one ngspice thread). The whole of `bash .ci/run` in a fresh clone, with every bench at the four corners and the 30-sample mismatch runs at each, took 2 min 48 s on 8 cores (20 min of CPU).
 
 ## Usage
 
