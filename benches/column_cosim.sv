@@ -42,9 +42,9 @@ module column_cosim (
         $display("reset_count = %0d", -$signed(logic_core.counter));
 
     // Report each row's count at its signal crossing, because a transistor run
-    // ends soon after it and never reaches valid. Phase 7 is SIGNAL_RAMP.
+    // ends soon after it and never reaches valid.
     always @(posedge clk)
-        if (logic_core.phase == 7 && !logic_core.stopped && !logic_core.cmp_sync)
+        if (logic_core.phase == logic_core.SIGNAL_RAMP && !logic_core.stopped && !logic_core.cmp_sync)
             $display("row_code = %0d row_under = %0d", $signed(logic_core.counter), logic_core.under_seen);
 
 endmodule
