@@ -2,7 +2,7 @@ Column read noise: .noise of the dark hold state, high gain
 
 * The column is held as between its two conversions: pixel reset and transfer
 * off, amplifier and comparator released, ramp at rest. Nodes that only
-* capacitors and open switches hold get 10 GOhm to their hold levels, so the
+* capacitors and open switches hold are tied to their hold levels, so the
 * operating point is the one that the circuit keeps during a row. The input
 * source sits on the floating diffusion, so the noise is referred to it.
 .param mm_pixel=1 mm_ramp=1
@@ -34,11 +34,39 @@ Ccmp cmp 0 5f
 Vfd fd_src 0 dc 2 ac 1
 Rfd fd_src xcol.xpixel.fd 1e15
 
-* bench ties of the held nodes
+* Bench ties of the held nodes. At 100 MOhm their corners lie below 1 kHz,
+* where the CDS transfer is near 1e-5, and they still hold x against the
+* auto-zero switch's leakage at ff_hot, which 10 GOhm could not.
 Vtie_g tie_g 0 0.6
-Rtie_g tie_g xcol.xcore.xamp.g 10G
+Rtie_g tie_g xcol.xcore.xamp.g 100Meg
 Vtie_x tie_x 0 0.6
-Rtie_x tie_x xcol.xcore.x 10G
+Rtie_x tie_x xcol.xcore.x 100Meg
+
+* A copy of the ramp on a copy of its column's load (Cr in series with Ca
+* and x), in reset, because the column's own ramp node also carries the
+* amplifier's noise through Ca and Cr, which the first stage's noise already
+* counts. Once released, it is held where a dark row crosses: the sense
+* source's current is then its sink's noise current, and the noiseless
+* holding resistor adds none.
+Iramp_alone vdd_ramp iramp_alone {iramp_ref}
+Rramp_alone_ref vdd_ramp iramp_alone 1G
+Cramp_alone_ref iramp_alone 0 0.2p
+Vrst_alone rst_alone 0 {vdd}
+Vrst_b_alone rst_b_alone 0 0
+Xramp_alone iramp_alone vramp0 rst_alone rst_b_alone ramp_alone vdd_ramp 0 ramp mm={mm_ramp}
+XCr_alone1 x_alone ramp_alone cap_cmim w=6.67u l=30u
+XCr_alone2 x_alone ramp_alone cap_cmim w=6.67u l=30u
+XCr_alone3 x_alone ramp_alone cap_cmim w=6.67u l=30u
+XCr_alone4 x_alone ramp_alone cap_cmim w=6.67u l=30u
+XCa_alone1 x_alone 0 cap_cmim w=6.67u l=30u
+XCa_alone2 x_alone 0 cap_cmim w=6.67u l=30u
+XCa_alone3 x_alone 0 cap_cmim w=6.67u l=30u
+XCa_alone4 x_alone 0 cap_cmim w=6.67u l=30u
+Rx_alone x_alone 0 1e15
+Vramp_hold ramp_hold 0 {vramp0_ref - 0.016}
+Vramp_sense ramp_hold ramp_sensed 0
+Rramp_hold ramp_sensed ramp_alone 1e15 noisy=0
+Hramp_sense ramp_current 0 Vramp_sense 1
 
 .control
 set wr_singlescale
@@ -52,11 +80,13 @@ let g_hold = v(xcol.xcore.xamp.g)
 let x_hold = v(xcol.xcore.x)
 let out_hold = v(xcol.xcore.out)
 let first_hold = v(xcol.xcore.xcmp.first)
+let supply_v = v(vdda_src)
 print fd_hold g_hold x_hold out_hold
 set out_hold = "$&out_hold"
 set g_hold = "$&g_hold"
 set x_hold = "$&x_hold"
 set first_hold = "$&first_hold"
+set supply = "$&supply_v"
 
 * release the pixel, amplifier and comparator, and tie the held nodes
 alter vfd dc = fd_hold
@@ -67,14 +97,45 @@ alter vrst dc = 0
 alter vaz_amp dc = 0
 alter vaz_cmp dc = 0
 
-* the off switches leak into the ties, so move each tie once by the shift it
-* gave, and check that the hold state keeps the reset state's levels
-op
-let g_shift = v(xcol.xcore.xamp.g) - $g_hold
-let x_shift = v(xcol.xcore.x) - $x_hold
-alter vtie_g dc = $g_hold - g_shift
-alter vtie_x dc = $x_hold - x_shift
-op
+* The off switches and the shunts leak into the ties, and the amplifier
+* turns a tenth of a millivolt at g into a rail at out. Bisect each tie until
+* out and the first stage sit at their reset-state levels, as in a row.
+* Both stages invert, and the ties act on separate nodes, so one loop serves.
+let g_span = 0.3
+let x_span = 0.3
+set g_low = "$&g_hold"
+set g_high = "$&g_hold"
+set x_low = "$&x_hold"
+set x_high = "$&x_hold"
+let g_low_v = $g_hold - g_span
+let g_high_v = $g_hold + g_span
+let x_low_v = $x_hold - x_span
+let x_high_v = $x_hold + x_span
+set g_low = "$&g_low_v"
+set g_high = "$&g_high_v"
+set x_low = "$&x_low_v"
+set x_high = "$&x_high_v"
+repeat 24
+  let g_mid_v = ($g_low + $g_high) / 2
+  let x_mid_v = ($x_low + $x_high) / 2
+  set g_mid = "$&g_mid_v"
+  set x_mid = "$&x_mid_v"
+  alter vtie_g dc = $g_mid
+  alter vtie_x dc = $x_mid
+  op
+  let out_now = v(xcol.xcore.out)
+  let first_now = v(xcol.xcore.xcmp.first)
+  if out_now > $out_hold
+    set g_low = "$g_mid"
+  else
+    set g_high = "$g_mid"
+  end
+  if first_now > $first_hold
+    set x_low = "$x_mid"
+  else
+    set x_high = "$x_mid"
+  end
+end
 let out_shift_mv = 1e3 * abs(v(xcol.xcore.out) - $out_hold)
 let x_shift_mv = 1e3 * abs(v(xcol.xcore.x) - $x_hold)
 let first_shift_mv = 1e3 * abs(v(xcol.xcore.xcmp.first) - $first_hold)
@@ -95,4 +156,20 @@ noise v(xcol.xcore.xcmp.first) vfd dec 40 1 10G
 * the spectrum is the plot before the integrated noise
 setplot previous
 wrdata density.txt onoise_spectrum inoise_spectrum
+
+* ramp reset noise, whose integral over frequency is kT over the ramp's capacitance
+noise v(ramp_alone) vfd dec 40 1 100G
+setplot previous
+wrdata ramp_reset.txt onoise_spectrum
+
+* noise current of the running ramp's sink, with the ramp held at a dark crossing
+alter vrst_alone dc = 0
+alter vrst_b_alone dc = $supply
+alter rramp_hold = 1m
+op
+let ramp_ua = 1e6 * i(vramp_sense)
+print ramp_ua
+noise v(ramp_current) vfd dec 40 1 10G
+setplot previous
+wrdata ramp_sink.txt onoise_spectrum
 .endc

@@ -16,11 +16,18 @@ XMp p1 pbias vdda vdda sg13_hv_pmos w=9u l=4u ng=2 $ 9 times the bias diode, 9 u
 XMpc out pcas p1 vdda sg13_hv_pmos w=9u l=1u ng=2 $ same density as the pcas diode
 
 * input and feedback capacitors
-XCin1 g col cap_cmim w=14.14u l=14.14u $ Cu, the virtual ground on the top plates
-XCin2 g c2 cap_cmim w=14.14u l=14.14u $ Cu
-XCin3 g c3 cap_cmim w=14.14u l=14.14u $ Cu
-XCin4 g c4 cap_cmim w=14.14u l=14.14u $ Cu
-XCf g out cap_cmim w=14.14u l=14.14u $ Cu, gain 4 or 1
+* Each unit Cu is two 200 um2 cap_cmim in parallel, 400 um2 (about 600 fF),
+* so that Cin/Cf matches to 0.056% (1%*um over the square root of the area).
+XCin1a g col cap_cmim w=6.67u l=30u $ Cu half, the virtual ground on the top plates
+XCin1b g col cap_cmim w=6.67u l=30u $ Cu half
+XCin2a g c2 cap_cmim w=6.67u l=30u $ Cu half
+XCin2b g c2 cap_cmim w=6.67u l=30u $ Cu half
+XCin3a g c3 cap_cmim w=6.67u l=30u $ Cu half
+XCin3b g c3 cap_cmim w=6.67u l=30u $ Cu half
+XCin4a g c4 cap_cmim w=6.67u l=30u $ Cu half
+XCin4b g c4 cap_cmim w=6.67u l=30u $ Cu half
+XCfa g out cap_cmim w=6.67u l=30u $ Cu half, gain 4 or 1
+XCfb g out cap_cmim w=6.67u l=30u $ Cu half
 
 * gain switches
 XMcol2 c2 gain col vss sg13_hv_nmos w=1u l=0.45u $ static, on with at least 1.7 V of overdrive

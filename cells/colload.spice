@@ -1,6 +1,6 @@
 * Column load
 .subckt colload col ibias vdda vss
-XMshift ibias vdda shift vss sg13_hv_nmos w=0.5u l=22u $ triode level shift of about 0.3 V at tt, sets the sink's drain near 0.2 V
+XRshift ibias shift vss rppd w=0.5u l=55u b=9 $ about 290 kOhm, a 0.4 V shift at the bench reference that holds at any vdda
 XMcref shift ibias midref vss sg13_hv_nmos w=6u l=0.5u $ one cascode finger, so the reference sees the sink's Vds
 XMbref midref shift vss vss sg13_hv_nmos w=32u l=2u ng=2 $ two sink fingers, 1:4 mirror from ibias
 XMcas col ibias mid vss sg13_hv_nmos w=24u l=0.5u ng=4 $ W/L of 48, Vdsat 0.10 to 0.13 V, narrow so that col couples little into ibias

@@ -4,11 +4,15 @@
 Xamp col out az_amp az_amp_b gain gain_b ibias_amp vdda vss colamp
 
 * summing capacitors, 2 Cu each so x sees half of each swing
-* x on the top plates, away from the substrate
-XCa1 x out cap_cmim w=14.14u l=14.14u
-XCa2 x out cap_cmim w=14.14u l=14.14u
-XCr1 x ramp cap_cmim w=14.14u l=14.14u
-XCr2 x ramp cap_cmim w=14.14u l=14.14u
+* x on the top plates, away from the substrate; 800 um2 a side matches Ca/Cr to 0.05%
+XCa1 x out cap_cmim w=6.67u l=30u
+XCa2 x out cap_cmim w=6.67u l=30u
+XCa3 x out cap_cmim w=6.67u l=30u
+XCa4 x out cap_cmim w=6.67u l=30u
+XCr1 x ramp cap_cmim w=6.67u l=30u
+XCr2 x ramp cap_cmim w=6.67u l=30u
+XCr3 x ramp cap_cmim w=6.67u l=30u
+XCr4 x ramp cap_cmim w=6.67u l=30u
 
 Xcmp x az_cmp az_cmp_b ibias_cmp cmp vddl vss comparator
 

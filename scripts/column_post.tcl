@@ -185,9 +185,13 @@ proc fpn {table} {
 #
 # The dark row's two crossings lie 214 counts apart: the rest of the reset ramp
 # after count 32, the 150-count transfer and 32 counts of the signal ramp.
-# Quantization adds one uniform error for each of the two counts.
+# Quantization adds one uniform error for each of the two counts. The ramp is
+# reset between its two ramps, so CDS cancels none of its own noise: each ramp
+# starts from a new kT/C sample and integrates its sink's noise current for
+# the 32 counts to a dark crossing. A ramp error e reads as e / (4 sf_gain)
+# at the floating diffusion, because Ca equals Cr.
 proc noise {folder} {
-    global period lsb_high
+    global period lsb_high gain_high
     set table [measure::read_table [file join $folder density.txt]]
     set frequencies [measure::column $table frequency]
     set text [read_file [file join $folder run.log]]
@@ -202,17 +206,36 @@ proc noise {folder} {
     set analog [measure::cds_noise $frequencies $density [expr {214 * $period}]]
     set lsb_fd [expr {$lsb_high / $gains(sf_gain)}]
     set quantization [expr {$lsb_fd * sqrt(2.0 / 12.0)}]
-    figure read_noise_uv [expr {1e6 * sqrt($analog ** 2 + $quantization ** 2)}]
+
+    # ramp capacitance from its reset noise, then both ramps' noise
+    set kelvin [expr {$::env(SIGNOFF_TEMP) + 273.15}]
+    set reset [measure::read_table [file join $folder ramp_reset.txt]]
+    set reset_density [lmap value [measure::column $reset onoise_spectrum] {expr {$value ** 2}}]
+    set reset_rms [measure::cds_noise [measure::column $reset frequency] $reset_density 0]
+    set capacitance [expr {1.380649e-23 * $kelvin / $reset_rms ** 2}]
+    set sink [measure::read_table [file join $folder ramp_sink.txt]]
+    set sink_density [lmap value [measure::column $sink onoise_spectrum] {expr {$value ** 2}}]
+    set sink_rms [measure::ramp_noise [measure::column $sink frequency] $sink_density [expr {32 * $period}] [expr {214 * $period}] $capacitance]
+    set ramp_rms [expr {sqrt(2 * $reset_rms ** 2 + $sink_rms ** 2)}]
+    set ramp [expr {$ramp_rms / ($gain_high * $gains(sf_gain))}]
+
+    figure read_noise_uv [expr {1e6 * sqrt($analog ** 2 + $quantization ** 2 + $ramp ** 2)}]
     figure analog_noise_uv [expr {1e6 * $analog}]
     figure quantization_uv [expr {1e6 * $quantization}]
+    figure ramp_noise_uv [expr {1e6 * $ramp}]
+    figure ramp_capacitance_pf [expr {1e12 * $capacitance}]
+    figure ramp_reset_uv [expr {1e6 * $reset_rms}]
+    figure ramp_sink_uv [expr {1e6 * $sink_rms}]
 }
 
 set usage "usage: column_post.tcl conversion|linearity|gain_ratio|fpn|noise FOLDER"
 if {[llength $argv] != 2 || [lindex $argv 0] ni {conversion linearity gain_ratio fpn noise}} {
     fail $usage
 }
-if {![info exists env(SIGNOFF_VDDL)]} {
-    fail "SIGNOFF_VDDL is not set"
+foreach name {SIGNOFF_VDDL SIGNOFF_TEMP} {
+    if {![info exists env($name)]} {
+        fail "$name is not set"
+    }
 }
 lassign $argv bench folder
 puts "column_post: $bench from $folder"

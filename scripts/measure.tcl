@@ -3,7 +3,7 @@
 package require Tcl 8.6
 
 namespace eval measure {
-    namespace export read_table column edges row_codes logged_codes endpoint_inl cds_noise kt_over_c
+    namespace export read_table column edges row_codes logged_codes endpoint_inl cds_noise kt_over_c ramp_noise
 }
 
 # Read a table written by ngspice wrdata with wr_vecnames and wr_singlescale
@@ -197,3 +197,64 @@ proc measure::cds_noise {frequencies density interval} {
 proc measure::kt_over_c {capacitance kelvin} {
     return [expr {1.380649e-23 * $kelvin / $capacitance}]
 }
+
+# Integrate a ramp's noise current into its two conversions
+#
+# density is the current noise in A^2/Hz. Each ramp integrates it on the ramp
+# capacitance for window seconds before the crossing, and the second ramp
+# starts interval seconds after the first, so the transfer to the code is
+# (sin(pi f T) / (pi f C))^2 4 sin^2(pi f D). The transfer swings too fast for
+# the sweep's own points, so the density is interpolated, log against log, on
+# a linear grid of 64 points a period of the faster swing, up to 1 GHz or the
+# sweep's end. Returns the rms in volts at the ramp.
+proc measure::ramp_noise {frequencies density window interval capacitance} {
+    if {[llength $frequencies] != [llength $density] || [llength $frequencies] < 2} {
+        error "measure: the noise density needs two or more points"
+    }
+    if {!($window > 0) || !($interval > $window) || !($capacitance > 0)} {
+        error "measure: ramp noise needs 0 < window < interval and a positive capacitance"
+    }
+    set previous ""
+    foreach frequency $frequencies value $density {
+        if {![string is double -strict $value] || ![string is double -strict $frequency]
+                || $value != $value || $frequency != $frequency} {
+            error "measure: '$value' at '$frequency' is not a number"
+        }
+        if {$value <= 0 || $frequency <= 0} {
+            error "measure: a noise density or frequency that is not positive ($value at $frequency Hz)"
+        }
+        if {$previous ne "" && $frequency <= $previous} {
+            error "measure: frequencies do not rise at $frequency Hz"
+        }
+        set previous $frequency
+        lappend log_frequencies [expr {log($frequency)}]
+        lappend log_density [expr {log($value)}]
+    }
+
+    set pi [expr {acos(-1)}]
+    set step [expr {1.0 / (64.0 * $interval)}]
+    set first [lindex $frequencies 0]
+    set last [expr {min([lindex $frequencies end], 1e9)}]
+    set count [expr {int(ceil(($last - $first) / $step))}]
+    set step [expr {($last - $first) / $count}]
+    set index 0
+    set total 0.0
+    for {set point 0} {$point <= $count} {incr point} {
+        set frequency [expr {$first + $point * $step}]
+        set logf [expr {log($frequency)}]
+        while {$index < [llength $log_frequencies] - 2 && $logf > [lindex $log_frequencies $index+1]} {
+            incr index
+        }
+        set f0 [lindex $log_frequencies $index]
+        set f1 [lindex $log_frequencies $index+1]
+        set d0 [lindex $log_density $index]
+        set d1 [lindex $log_density $index+1]
+        set value [expr {exp($d0 + ($d1 - $d0) * ($logf - $f0) / ($f1 - $f0))}]
+        set window_gain [expr {sin($pi * $frequency * $window) / ($pi * $frequency * $capacitance)}]
+        set difference [expr {4.0 * sin($pi * $frequency * $interval) ** 2}]
+        set weight [expr {($point == 0 || $point == $count) ? 0.5 : 1.0}]
+        set total [expr {$total + $weight * $value * $window_gain ** 2 * $difference * $step}]
+    }
+    return [expr {sqrt($total)}]
+}
+

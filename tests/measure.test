@@ -191,6 +191,45 @@ test noise-6 {frequencies out of order fail} -body {
     measure::cds_noise {1 3 2} {1e-16 1e-16 1e-16} 0
 } -returnCodes error -match glob -result {*do not rise*}
 
+# White current noise over two windows of 32 counts, 214 counts apart
+proc white_current {level} {
+    set frequencies {}
+    set density {}
+    for {set point 0} {$point <= 400} {incr point} {
+        lappend frequencies [expr {10 ** ($point / 40.0)}]
+        lappend density $level
+    }
+    return [list $frequencies $density]
+}
+
+test ramp-1 {white current noise gives two independent windows of S T / 2} -body {
+    lassign [white_current 1e-24] frequencies density
+    set expected [expr {sqrt(1e-24 * 128e-9) / 4e-12}]
+    near [measure::ramp_noise $frequencies $density 128e-9 856e-9 4e-12] $expected [expr {2e-3 * $expected}]
+} -result 1
+
+test ramp-2 {the longer window integrates more, by the square root of the ratio} -body {
+    lassign [white_current 1e-24] frequencies density
+    set short [measure::ramp_noise $frequencies $density 64e-9 856e-9 4e-12]
+    set long [measure::ramp_noise $frequencies $density 256e-9 856e-9 4e-12]
+    near [expr {$long / $short}] 2.0 0.01
+} -result 1
+
+test ramp-3 {twice the capacitance halves the ramp noise} -body {
+    lassign [white_current 1e-24] frequencies density
+    set small [measure::ramp_noise $frequencies $density 128e-9 856e-9 2e-12]
+    set large [measure::ramp_noise $frequencies $density 128e-9 856e-9 4e-12]
+    near [expr {$small / $large}] 2.0 1e-6
+} -result 1
+
+test ramp-4 {a garbled density fails} -body {
+    measure::ramp_noise {1 2 3} {1e-24 nan 1e-24} 128e-9 856e-9 4e-12
+} -returnCodes error -match glob -result {*not a number*}
+
+test ramp-5 {windows that overlap fail} -body {
+    measure::ramp_noise {1 2 3} {1e-24 1e-24 1e-24} 856e-9 128e-9 4e-12
+} -returnCodes error -match glob -result {*window < interval*}
+
 # cleanupTests clears the counts, so keep the failures for the exit code
 set failures $::tcltest::numTests(Failed)
 cleanupTests
