@@ -5,7 +5,7 @@ RTL   := rtl/column_logic.sv
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all row test tcl logic cosim signoff clean
+.PHONY: all row test tcl logic cosim signoff crossings clean
 
 all: cosim
 
@@ -51,3 +51,17 @@ logic: $(BUILD)/column_logic_tb.vvp
 
 clean:
 	rm -f $(BUILD)/column_cosim.vvp $(BUILD)/column_logic_tb.vvp
+
+# Block benches at the crossings of the supply, temperature and passive ranges
+crossings: cosim
+	tclsh scripts/crossings.tcl 4
+
+# Core layout, drawn by Magic from layout/core.tcl
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout
+
+layout: $(BUILD)/layout/core.gds
+
+$(BUILD)/layout/core.gds: layout/core.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null
