@@ -15,8 +15,4 @@ XCr3 x ramp cap_cmim w=6.67u l=30u
 XCr4 x ramp cap_cmim w=6.67u l=30u
 
 Xcmp x az_cmp az_cmp_b ibias_cmp cmp vddl vss comparator
-
-* estimated wire loads
-Cw_out out vss 10f
-Cw_x x vss 5f
 .ends core
