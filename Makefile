@@ -16,7 +16,7 @@ row: cosim
 # Everything that CI runs; signoff's verdict is its last line for each configuration
 test: cosim
 	@pass=0; fail=0; \
-	for step in tcl logic signoff; do \
+	for step in tcl logic layout-check signoff; do \
 	    if $(MAKE) --no-print-directory $$step; then pass=$$((pass + 1)); \
 	    else fail=$$((fail + 1)); echo "test: $$step failed"; fi; \
 	done; \
@@ -27,7 +27,7 @@ test: cosim
 tcl:
 	tclsh tests/measure.test
 
-signoff: cosim
+signoff: cosim layout
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \
@@ -65,3 +65,16 @@ layout: $(BUILD)/layout/core.gds
 
 $(BUILD)/layout/core.gds: layout/core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null
+
+# Own layout rules (LU.b and wide-metal spacing): their tests, then the core
+LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
+
+.PHONY: layout-check layout-view
+
+layout-check: layout
+	$(LAYOUT_PYTHON) tests/layout_rules_test.py
+	$(LAYOUT_PYTHON) layout/rules.py $(BUILD)/layout/core.gds
+
+# Picture of the core for the documents
+layout-view: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd gds=$(BUILD)/layout/core.gds -rd png=doc/core-layout.png -r layout/view.py
