@@ -14,12 +14,21 @@ Ccol col 0 2p
 * photodiode
 Xpd pd 0 photodiode
 
-* Start the floating diffusion between its reset levels at the corners.
-* From 0 V the column line would jump by its whole reset level at the first
-* row, and the column load's cascode gate would still be recovering from that
-* kick when the amplifier samples.
+* Start the floating diffusion between its reset levels at the corners, so the
+* column line never jumps by its whole reset level.
 * The kit's capacitor holds its charge on an inner node behind 55 mOhm.
 .ic v(xcol.xpixel.fd)=2.5 v(xcol.xpixel.xcfd.1)=2.5
+
+* Start-up shutter. rst and tx are held high while the ramp's mirror charges,
+* and tx falls 50 ns after rst, so the photodiode starts the first row in the
+* state that a dark transfer leaves. From the uic start, with pd at 0 V, the
+* first dark row read 24 LSB above the next ones.
+Vshutter_rst shutter_rst_src 0 pwl(0 0 50n 0 50.3n {vddl} 1u {vddl} 1.0003u 0)
+Rshutter_rst shutter_rst_src shutter_rst 1k
+Vshutter_tx shutter_tx_src 0 pwl(0 0 50n 0 50.3n {vddl} 1.05u {vddl} 1.0503u 0)
+Rshutter_tx shutter_tx_src shutter_tx 1k
+Xshutter_rst rst_request px_rst_d shutter_rst vddd 0 sg13g2_or2_1
+Xshutter_tx tx_request px_tx_d shutter_tx vddd 0 sg13g2_or2_1
 
 * logic in Icarus, clock inside; the first node of each list is the top bit
 Vrst_n rst_n_a 0 pwl(0 0 20n 0 20.3n {vddl})
@@ -40,8 +49,8 @@ Cphase_ramp_rst ramp_rst_d 0 2f
 Cphase_gain gain_d 0 2f
 
 * row driver into a 2048-pixel row line
-Xrow_rst px_rst_d rst vddd vrow row_driver
-Xrow_tx px_tx_d tx vddd vrow row_driver
+Xrow_rst rst_request rst vddd vrow row_driver
+Xrow_tx tx_request tx vddd vrow row_driver
 Vsel sel_src 0 pwl(0 0 10n 0 10.5n {vdd})
 Rsel1 sel_src sel_mid 1.6k
 Csel1 sel_mid 0 2.5p
@@ -90,6 +99,8 @@ let column_uw = -1e6 * (vdda_ua * v(vdda_src)[0] + vddl_ua * v(vddl_src)[0])
 echo "column_uw = $&column_uw"
 let ramp_rst = v(ramp_rst_d)
 let az_amp = v(az_amp_d)
-wrdata rows.txt ramp_rst az_amp cmp col ramp
+let x = v(xcol.xcore.x)
+let amp_out = v(xcol.xcore.out)
+wrdata rows.txt ramp_rst az_amp cmp col ramp over x amp_out
 rusage time
 .endc

@@ -37,6 +37,20 @@ Iref_dark vdda ib_dark PWL(0 0 2n {iref})
 Rref_dark vdda ib_dark 1G
 Ccol_dark col_dark 0 2p
 
+* Idle twin of the dark pixel, which gets the shutter but no transfer. The column
+* line and its load still settle for some hundred ns after rst falls, and fd
+* follows them through the follower's gate, so the dark step is taken against
+* this pixel's own drift.
+Vtx_idle tx_idle_drive 0 PWL(0 0 2n {vdd} 255n {vdd} 256n 0)
+Rtx_idle tx_idle_drive tx_idle 2k
+Ctx_idle tx_idle 0 2p
+Xpd_idle pd_idle 0 photodiode
+Xidle vdda pd_idle tx_idle rst sel col_idle 0 pixel
+Xload_idle col_idle ib_idle vdda 0 colload
+Iref_idle vdda ib_idle PWL(0 0 2n {iref})
+Rref_idle vdda ib_idle 1G
+Ccol_idle col_idle 0 2p
+
 * lit pixel, charge collected after the shutter closes
 Xpd_lit pd_lit 0 photodiode qsig={qsig} ton=270n tlen=100n
 Xlit vdda pd_lit tx rst sel col_lit 0 pixel
@@ -56,13 +70,21 @@ Rref_test vdda ib_test 1G
 Ccol_test col_test 0 2p
 
 .control
-save v(xdark.fd) v(xlit.fd) v(xtest.fd) v(col_dark) v(col_lit)
+save v(xdark.fd) v(xidle.fd) v(xlit.fd) v(xtest.fd) v(col_dark) v(col_lit)
 tran 0.5n 1000n uic
 
 * take the levels before and after the transfer
 meas tran fd_reset_v find v(xdark.fd) at=400n
 meas tran col_reset_v find v(col_dark) at=400n
 meas tran fd_dark_end find v(xdark.fd) at=995n
+
+* Take the dark pixel against its twin as one vector, because meas keeps only
+* seven digits and a 0.25 LSB step is 36 uV on 2.4 V.
+let twin_uv = 1e6*(v(xdark.fd) - v(xidle.fd))
+meas tran twin_start_uv find twin_uv at=400n
+meas tran twin_end_uv find twin_uv at=995n
+meas tran fd_idle_start find v(xidle.fd) at=400n
+meas tran fd_idle_end find v(xidle.fd) at=995n
 meas tran fd_lit_start find v(xlit.fd) at=400n
 meas tran fd_lit_end find v(xlit.fd) at=995n
 meas tran col_lit_start find v(col_lit) at=400n
@@ -70,15 +92,17 @@ meas tran col_lit_end find v(col_lit) at=995n
 meas tran fd_test_start find v(xtest.fd) at=400n
 meas tran fd_test_end find v(xtest.fd) at=995n
 
-* express the dark step in high-gain LSB at fd
+* express the dark step in high-gain LSB at fd, less the idle pixel's drift
 let sf_gain = (col_lit_start - col_lit_end)/(fd_lit_start - fd_lit_end)
-let dark_step = fd_dark_end - fd_reset_v
-let dark_shift_lsb = abs(dark_step)*sf_gain/122e-6
+let dark_change = fd_dark_end - fd_reset_v
+let idle_change = fd_idle_end - fd_idle_start
+let dark_shift_lsb = abs(twin_end_uv - twin_start_uv)*sf_gain/122
+let idle_drift_lsb = abs(idle_change)*sf_gain/122e-6
 
-* compare the lit step with qsig/C_FD
-let c_fd = qsig/(fd_test_start - fd_test_end + dark_step)
+* compare the lit step with qsig/C_FD; the drift is common to all three pixels
+let c_fd = qsig/(fd_test_start - fd_test_end + dark_change)
 let c_fd_ff = c_fd*1e15
-let charge_error_pct = 100*abs((fd_lit_start - fd_lit_end + dark_step)*c_fd/qsig - 1)
-print sf_gain dark_shift_lsb c_fd_ff charge_error_pct
+let charge_error_pct = 100*abs((fd_lit_start - fd_lit_end + dark_change)*c_fd/qsig - 1)
+print sf_gain dark_shift_lsb idle_drift_lsb c_fd_ff charge_error_pct
 .endc
 .end

@@ -1,8 +1,10 @@
 * Column supplies and references
 
 * reference values, and the charge of a high-gain full scale
-.param ib_load=1.375u ib_amp=1u ib_cmp=1u iramp_ref=0.5u vramp0_ref=1.8
-.param q_fs=4.4f
+* iramp_ref gives 488 uV per count at tt into C_ramp and the column's Cr.
+* q_fs moves the column line by 125 mV at tt (C_FD 32.1 fF, follower gain 0.851).
+.param ib_load=1.375u ib_amp=1u ib_cmp=1u iramp_ref=0.537u vramp0_ref=1.8
+.param q_fs=4.727f
 
 * supplies through their source impedance
 Vdda vdda_src 0 {vdd}

@@ -3,6 +3,7 @@
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 set period 4e-9
+set signal_counts 1088
 set gain_high 4.0
 set lsb_high 122.07e-6
 
@@ -45,21 +46,47 @@ proc sample {table name time} {
 }
 
 # Measure each row's column step, ramp slope and codes
-proc rows {table} {
-    global period
+#
+# A row with no signal crossing fails unless allow_over is set. Such a row must
+# carry the logic's over flag, which is latched at the end of its signal ramp,
+# and its slope is taken over the whole ramp.
+proc rows {table {allow_over 0}} {
+    global period signal_counts
     set threshold [expr {$::env(SIGNOFF_VDDL) / 2.0}]
     set timing [measure::row_codes $table $period $threshold]
     set logic [measure::logged_codes [read_file [file join $::folder run.log]]]
+    set times [measure::column $table time]
     set found {}
     foreach row $timing {
         set reset_start [dict get $row reset_start]
         set signal_start [dict get $row signal_start]
+
+        # read the over flag where the run goes past its latch
+        set latch [expr {$signal_start + ($signal_counts + 8) * $period}]
+        set over ""
+        if {$latch < [lindex $times end]} {
+            set over [expr {[sample $table over $latch] > $threshold}]
+        }
+        dict set row over $over
+
+        # drop a crossing after the end of the signal ramp, which is the next row's
+        if {[dict exists $row code] && [dict get $row reset_count] + [dict get $row code] > $signal_counts} {
+            dict unset row code
+        }
         if {![dict exists $row code]} {
-            fail "a row has no comparator crossing in one of its ramps"
+            if {!$allow_over} {
+                fail "a row has no comparator crossing in one of its ramps"
+            }
+            if {![dict exists $row reset_count]} {
+                fail "a row has no comparator crossing in its reset ramp"
+            }
+            if {$over ne "1"} {
+                fail "a row has no signal crossing, and the logic did not flag it over"
+            }
         }
 
         # column drift from the amplifier's release to the end of the reset ramp
-        set release [measure::first_after [measure::edges [measure::column $table time] [measure::column $table az_amp] $threshold fall] [expr {$reset_start - 30 * $period}]]
+        set release [measure::first_after [measure::edges $times [measure::column $table az_amp] $threshold fall] [expr {$reset_start - 30 * $period}]]
         if {$release eq "" || $release > $reset_start} {
             fail "no release of az_amp before a reset ramp"
         }
@@ -72,18 +99,32 @@ proc rows {table} {
         dict set row col_step [expr {$reset_level - $signal_level}]
 
         # ramp slope over the counts that this row converts
-        set flip [expr {$signal_start + ([dict get $row code] + [dict get $row reset_count]) * $period}]
+        if {[dict exists $row code]} {
+            set flip [expr {$signal_start + ([dict get $row code] + [dict get $row reset_count]) * $period}]
+        } else {
+            set flip [expr {$signal_start + $signal_counts * $period}]
+        }
         set span_start [expr {$signal_start + 8 * $period}]
         set span_end [expr {max($flip - 4 * $period, $span_start + 16 * $period)}]
         set drop [expr {[sample $table ramp $span_start] - [sample $table ramp $span_end]}]
         dict set row slope [expr {$drop / (($span_end - $span_start) / $period)}]
         lappend found $row
     }
-    if {[llength $logic] != [llength $found]} {
-        fail "[llength $logic] codes from the logic against [llength $found] rows"
+
+    # pair the logic's codes with the rows that crossed
+    set crossed [llength [lsearch -all -inline -not [lmap row $found {dict exists $row code}] 0]]
+    if {[llength $logic] != $crossed} {
+        fail "[llength $logic] codes from the logic against $crossed rows that crossed"
     }
     set merged {}
-    foreach row $found codes $logic {
+    set index 0
+    foreach row $found {
+        if {![dict exists $row code]} {
+            lappend merged $row
+            continue
+        }
+        set codes [lindex $logic $index]
+        incr index
         set interpolated [dict get $row code]
         set integer [dict get $codes code]
         if {[dict get $codes under]} {
@@ -181,6 +222,76 @@ proc fpn {table} {
     figure code_half [dict get $half code]
 }
 
+# Report whether the nominal full scale converts, and the full scale that the ramp gives
+proc full_scale {table} {
+    global gain_high
+    set found [rows $table 1]
+    if {[llength $found] != 1} {
+        fail "full_scale needs one row, found [llength $found]"
+    }
+    set row [lindex $found 0]
+    if {[dict get $row over] eq ""} {
+        fail "the run ended before the logic latched over"
+    }
+    set slope [dict get $row slope]
+    set step [dict get $row col_step]
+    if {$step < 10e-3} {
+        fail "the full-scale row moves the column by only $step V"
+    }
+    figure over_flag [dict get $row over]
+    figure full_scale_mv [expr {1e3 * 1024 * $slope / $gain_high}]
+    figure slope_uv_per_count [expr {1e6 * $slope}]
+    figure col_step_mv [expr {1e3 * $step}]
+    figure fill_pct [expr {100.0 * $gain_high * $step / $slope / 1024}]
+    figure reset_count [dict get $row reset_count]
+    if {[dict exists $row code]} {
+        figure code_full [dict get $row code]
+    }
+}
+
+# Report the over-exposed row, x's margin to its rails and the next dark row's lag
+proc overexposure {table} {
+    global period
+    set found [rows $table 1]
+    if {[llength $found] != 4} {
+        fail "overexposure needs two dark rows, a bright row and a dark row, found [llength $found]"
+    }
+    lassign $found first second bright after
+    foreach row [list $first $second $after] {
+        if {![dict exists $row code]} {
+            fail "a dark row of the over-exposure run did not convert"
+        }
+    }
+    if {[dict get $bright over] eq "" || [dict get $second over] eq ""} {
+        fail "the run ended before the logic latched over for the bright row"
+    }
+    figure steady_lsb [expr {abs([dict get $second code_interpolated] - [dict get $first code_interpolated])}]
+    figure lag_lsb [expr {abs([dict get $after code_interpolated] - [dict get $second code_interpolated])}]
+    figure code_before [dict get $second code]
+    figure code_after [dict get $after code]
+    figure over_bright [dict get $bright over]
+    figure over_dark [dict get $second over]
+    figure col_step_bright_mv [expr {1e3 * [dict get $bright col_step]}]
+
+    # take x against its rails from the first row's reset to the end of the run
+    set times [measure::column $table time]
+    set from [expr {[dict get $first reset_start] - 160 * $period}]
+    lassign [measure::extent $times [measure::column $table x] $from [lindex $times end]] low high
+    set rail 0.3
+    set margin [expr {min($low + $rail, $::env(SIGNOFF_VDDL) + $rail - $high)}]
+    figure x_margin_mv [expr {1e3 * $margin}]
+    figure x_min_v $low
+    figure x_max_v $high
+
+    # follow the amplifier's output from the bright row's transfer to its signal ramp
+    set start [expr {[dict get $bright reset_start] + 64 * $period}]
+    set end [dict get $bright signal_start]
+    set output [measure::column $table amp_out]
+    figure clamp_overshoot_pct [measure::overshoot $times $output $start $end]
+    figure clamp_ring_pct [measure::ring $times $output $start $end]
+    figure clamp_step_mv [expr {1e3 * ([sample $table amp_out $end] - [sample $table amp_out $start])}]
+}
+
 # Report the read noise at the floating diffusion from a .noise run's folder
 #
 # The dark row's two crossings lie 214 counts apart: the rest of the reset ramp
@@ -228,8 +339,8 @@ proc noise {folder} {
     figure ramp_sink_uv [expr {1e6 * $sink_rms}]
 }
 
-set usage "usage: column_post.tcl conversion|linearity|gain_ratio|fpn|noise FOLDER"
-if {[llength $argv] != 2 || [lindex $argv 0] ni {conversion linearity gain_ratio fpn noise}} {
+set usage "usage: column_post.tcl conversion|linearity|gain_ratio|fpn|full_scale|overexposure|noise FOLDER"
+if {[llength $argv] != 2 || [lindex $argv 0] ni {conversion linearity gain_ratio fpn full_scale overexposure noise}} {
     fail $usage
 }
 foreach name {SIGNOFF_VDDL SIGNOFF_TEMP} {

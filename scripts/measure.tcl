@@ -4,6 +4,7 @@ package require Tcl 8.6
 
 namespace eval measure {
     namespace export read_table column edges row_codes logged_codes endpoint_inl cds_noise kt_over_c ramp_noise
+    namespace export extent overshoot ring
 }
 
 # Read a table written by ngspice wrdata with wr_vecnames and wr_singlescale
@@ -258,3 +259,105 @@ proc measure::ramp_noise {frequencies density window interval capacitance} {
     return [expr {sqrt($total)}]
 }
 
+# Return the lowest and highest value between two times
+proc measure::extent {times values from to} {
+    if {[llength $times] != [llength $values]} {
+        error "measure: [llength $times] times against [llength $values] values"
+    }
+    set low ""
+    set high ""
+    foreach time $times value $values {
+        if {$time < $from || $time > $to} {
+            continue
+        }
+        if {![string is double -strict $value] || $value != $value} {
+            error "measure: '$value' at $time s is not a number"
+        }
+        if {$low eq "" || $value < $low} {
+            set low $value
+        }
+        if {$high eq "" || $value > $high} {
+            set high $value
+        }
+    }
+    if {$low eq ""} {
+        error "measure: no sample between $from and $to s"
+    }
+    return [list $low $high]
+}
+
+# Give the overshoot of a step in percent of the step
+#
+# The step runs from the value at start to the value at end, and the overshoot
+# is the farthest excursion past the end value, in the step's own direction,
+# between the two times. A step that never passes its end value gives 0.
+proc measure::overshoot {times values start end} {
+    if {$end <= $start} {
+        error "measure: the step ends at $end s, not after $start s"
+    }
+    lassign [extent $times $values $start $end] low high
+    set first [sample $times $values $start]
+    set last [sample $times $values $end]
+    set step [expr {$last - $first}]
+    if {$step == 0} {
+        error "measure: the step from $start to $end s is zero"
+    }
+    if {$step > 0} {
+        set beyond [expr {$high - $last}]
+    } else {
+        set beyond [expr {$last - $low}]
+    }
+    return [expr {100.0 * max(0.0, $beyond) / abs($step)}]
+}
+
+# Give the ringing of a step as its swing back past the end value
+#
+# The swing back is the farthest excursion past the value at end, against the
+# step's direction, after the first extreme in its direction. The result is in
+# percent of the step, 0 for a step that never passes its end value.
+proc measure::ring {times values start end} {
+    if {[overshoot $times $values $start $end] == 0} {
+        return 0.0
+    }
+    set first [sample $times $values $start]
+    set last [sample $times $values $end]
+    set rising [expr {$last > $first}]
+
+    # find the time of the first extreme
+    set peak_time $start
+    set peak $last
+    foreach time $times value $values {
+        if {$time < $start || $time > $end} {
+            continue
+        }
+        if {($rising && $value > $peak) || (!$rising && $value < $peak)} {
+            set peak $value
+            set peak_time $time
+        }
+    }
+
+    # take the farthest swing back past the end value after it
+    lassign [extent $times $values $peak_time $end] low high
+    if {$rising} {
+        set back [expr {$last - $low}]
+    } else {
+        set back [expr {$high - $last}]
+    }
+    return [expr {100.0 * max(0.0, $back) / abs($last - $first)}]
+}
+
+# Interpolate a waveform at one time inside it
+proc measure::sample {times values time} {
+    set index [lsearch -bisect -real $times $time]
+    if {$index < 0 || $index >= [llength $times] - 1} {
+        error "measure: no sample at $time s"
+    }
+    set t0 [lindex $times $index]
+    set t1 [lindex $times $index+1]
+    set v0 [lindex $values $index]
+    set v1 [lindex $values $index+1]
+    if {$t1 == $t0} {
+        return $v1
+    }
+    return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+}

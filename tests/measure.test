@@ -230,6 +230,224 @@ test ramp-5 {windows that overlap fail} -body {
     measure::ramp_noise {1 2 3} {1e-24 1e-24 1e-24} 856e-9 128e-9 4e-12
 } -returnCodes error -match glob -result {*window < interval*}
 
+# Give a second-order step response from 0 to 1 with damping zeta
+proc second_order {zeta times} {
+    set omega [expr {2 * acos(-1) / 100e-9}]
+    set damped [expr {$omega * sqrt(1 - $zeta ** 2)}]
+    lmap time $times {
+        expr {$time <= 0 ? 0.0 : 1 - exp(-$zeta * $omega * $time)
+            * (cos($damped * $time) + $zeta / sqrt(1 - $zeta ** 2) * sin($damped * $time))}
+    }
+}
+
+proc step_times {} {
+    set times {}
+    for {set step 0} {$step <= 20000} {incr step} {
+        lappend times [expr {$step * 0.1e-9 - 100e-9}]
+    }
+    return $times
+}
+
+test extent-1 {the extremes come from inside the window only} -body {
+    measure::extent {0 1 2 3 4 5 6} {9 2 3 7 4 5 -9} 1 5
+} -result {2 7}
+
+test extent-2 {an empty window fails} -body {
+    measure::extent {0 1 2} {0 1 2} 5 6
+} -returnCodes error -match glob -result {*no sample between*}
+
+test extent-3 {a garbled value fails} -body {
+    measure::extent {0 1 2} {0 nan 2} 0 2
+} -returnCodes error -match glob -result {*not a number*}
+
+test overshoot-1 {a second-order step overshoots by exp(-pi zeta / sqrt(1 - zeta^2))} -body {
+    set times [step_times]
+    set expected [expr {100 * exp(-acos(-1) * 0.3 / sqrt(1 - 0.09))}]
+    near [measure::overshoot $times [second_order 0.3 $times] -50e-9 1.8e-6] $expected 0.05
+} -result 1
+
+test overshoot-2 {a falling step overshoots downwards by the same share} -body {
+    set times [step_times]
+    set values [lmap value [second_order 0.3 $times] {expr {1.4 - 2 * $value}}]
+    set expected [expr {100 * exp(-acos(-1) * 0.3 / sqrt(1 - 0.09))}]
+    near [measure::overshoot $times $values -50e-9 1.8e-6] $expected 0.05
+} -result 1
+
+test overshoot-3 {a first-order step does not overshoot} -body {
+    set times [step_times]
+    set values [lmap time $times {expr {$time <= 0 ? 0.0 : 1 - exp(-$time / 50e-9)}}]
+    measure::overshoot $times $values -50e-9 1.8e-6
+} -result 0.0
+
+test overshoot-4 {a window that ends before it starts fails} -body {
+    measure::overshoot {0 1 2} {0 1 1} 2 1
+} -returnCodes error -match glob -result {*not after*}
+
+test ring-1 {a second-order step swings back by exp(-2 pi zeta / sqrt(1 - zeta^2)) of its step} -body {
+    set times [step_times]
+    set expected [expr {100 * exp(-2 * acos(-1) * 0.3 / sqrt(1 - 0.09))}]
+    set rising [measure::ring $times [second_order 0.3 $times] -50e-9 1.8e-6]
+    set falling [measure::ring $times [lmap value [second_order 0.3 $times] {expr {-$value}}] -50e-9 1.8e-6]
+    list [near $rising $expected 0.1] [near $falling $expected 0.1]
+} -result {1 1}
+
+test ring-2 {an overshoot that decays without swinging back does not ring} -body {
+    set times [step_times]
+    set values [lmap time $times {expr {$time <= 0 ? 0.0 : 1 + 0.2 * $time / 20e-9 * exp(1 - $time / 20e-9)}}]
+    list [format %.1f [measure::overshoot $times $values -50e-9 1.8e-6]] [measure::ring $times $values -50e-9 1.8e-6]
+} -result {20.0 0.0}
+
+test ring-3 {a ring that keeps its amplitude gives 100} -body {
+    set times [step_times]
+    set values [lmap time $times {expr {$time <= 0 ? 0.0 : 1 - cos(2 * acos(-1) * $time / 100e-9)}}]
+    near [measure::ring $times $values -50e-9 1.825e-6] 100 0.5
+} -result 1
+
+# Write a run of the row benches: rows.txt as the column include writes it and
+# the logic's code lines in run.log. Each row is a dict of reset and code
+# counts (code empty for a row that never crosses), col step, over and x.
+proc column_run {folder rows} {
+    set period 4e-9
+    set length 1500
+    set events {}
+    set index 0
+    foreach row $rows {
+        set start [expr {($index * $length + 10) * $period + 0.5e-9}]
+        dict set row start $start
+        lappend events $row
+        incr index
+    }
+    set lines [list "time ramp_rst az_amp cmp col ramp over x amp_out"]
+    set log ""
+    set end [expr {([llength $rows] * $length + 10) * $period}]
+    set over 0.0
+    for {set ns 0} {$ns * 1e-9 < $end} {incr ns} {
+        set time [expr {$ns * 1e-9}]
+        set ramp_rst 1.2
+        set az_amp 1.2
+        set cmp 1.2
+        set col 1.5
+        set ramp 1.8
+        set x 0.6
+        set amp_out 0.65
+        foreach row $events {
+            set count [expr {($time - [dict get $row start]) / $period}]
+            if {$count < 0 || $count >= $length} {
+                continue
+            }
+            set reset [dict get $row reset]
+            set code [dict get $row code]
+            if {($count >= 100 && $count < 140) || ($count >= 157 && $count < 221) || ($count >= 371 && $count < 1459)} {
+                set ramp_rst 0.0
+            }
+            if {$count >= 137} {
+                set az_amp 0.0
+            }
+            if {$count >= 157 + $reset && $count < 221} {
+                set cmp 0.0
+            }
+            if {$code ne "" && $count >= 371 + $reset + $code} {
+                set cmp 0.0
+            }
+            if {$code eq "" && $count >= 1465} {
+                set cmp 0.0
+            }
+            if {$count >= 241} {
+                set col [expr {1.5 - [dict get $row step]}]
+            }
+            if {$count >= 371 && $count < 1459} {
+                set ramp [expr {1.8 - 0.5e-3 * ($count - 371)}]
+            }
+            if {$count >= 1459} {
+                set over [dict get $row over]
+            }
+            if {$count >= 241 && $count < 1459} {
+                set x [dict get $row x]
+            }
+            if {$count >= 250} {
+                set rise [lindex [second_order 0.3 [list [expr {($count - 250) * $period}]]] 0]
+                set amp_out [expr {0.65 + [dict get $row clamp] * $rise}]
+            }
+        }
+        lappend lines [list $time $ramp_rst $az_amp $cmp $col $ramp $over $x $amp_out]
+    }
+    foreach row $events {
+        append log "reset_count = [expr {int([dict get $row reset])}]\n"
+        if {[dict get $row code] ne ""} {
+            append log "row_code = [expr {round([dict get $row code])}] row_under = 0\n"
+        }
+    }
+    file mkdir $folder
+    set handle [open [file join $folder rows.txt] w]
+    puts $handle [join $lines "\n"]
+    close $handle
+    set handle [open [file join $folder run.log] w]
+    puts -nonewline $handle $log
+    close $handle
+    return $folder
+}
+
+# Run the column post script on a folder, at vddl = 1.2 V
+proc post {bench folder} {
+    global script_dir
+    set script [file join $script_dir .. scripts column_post.tcl]
+    exec env SIGNOFF_VDDL=1.2 SIGNOFF_TEMP=27 tclsh $script $bench $folder 2>@1
+}
+
+# Read the figures that a script printed
+proc figures {text} {
+    set found {}
+    foreach {line name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $text] {
+        dict set found $name $value
+    }
+    return $found
+}
+
+set script_dir [file dirname [file normalize [info script]]]
+set dark {reset 32 code 3.25 step 0.0 over 0.0 x 0.6 clamp 0.0}
+set bright {reset 32 code {} step 0.6 over 1.2 x 1.3 clamp 0.75}
+
+test post-1 {the over-exposure run gives lag, steady rows, x margin and the clamp's ringing} -body {
+    set folder [column_run [makeDirectory over_run] [list \
+        [dict replace $dark code 3.0] $dark $bright [dict replace $dark code 3.75]]]
+    set found [figures [post overexposure $folder]]
+    list [format %.3f [dict get $found steady_lsb]] [format %.3f [dict get $found lag_lsb]] \
+        [dict get $found over_bright] [dict get $found over_dark] [format %.1f [dict get $found x_margin_mv]] \
+        [format %.0f [dict get $found clamp_ring_pct]] [format %.1f [dict get $found col_step_bright_mv]]
+} -result {0.250 0.500 1 0 200.0 14 600.0}
+
+test post-2 {a row that never crosses without the over flag fails} -body {
+    set folder [column_run [makeDirectory unflagged_run] [list \
+        $dark $dark [dict replace $bright over 0.0] $dark]]
+    post overexposure $folder
+} -returnCodes error -match glob -result {*did not flag it over*}
+
+test post-3 {a table without the over column fails} -body {
+    set folder [column_run [makeDirectory no_over_run] [list $dark $dark $bright $dark]]
+    set path [file join $folder rows.txt]
+    set handle [open $path r]
+    set lines [split [string trim [read $handle]] "\n"]
+    close $handle
+    set handle [open $path w]
+    foreach line $lines {
+        puts $handle [join [lreplace [regexp -all -inline {\S+} $line] 6 6] " "]
+    }
+    close $handle
+    post overexposure $folder
+} -returnCodes error -match glob -result {*no column over*}
+
+test post-4 {the full-scale row gives its flag and the full scale from the ramp slope} -body {
+    set folder [column_run [makeDirectory full_run] [list [dict replace $dark code 1000 step 0.125]]]
+    set found [figures [post full_scale $folder]]
+    list [dict get $found over_flag] [format %.1f [dict get $found full_scale_mv]] [dict get $found code_full]
+} -result {0 128.0 1000}
+
+test post-5 {a full-scale row over the range keeps its flag and its slope} -body {
+    set folder [column_run [makeDirectory full_over_run] [list [dict replace $bright step 0.125]]]
+    set found [figures [post full_scale $folder]]
+    list [dict get $found over_flag] [format %.1f [dict get $found full_scale_mv]] [dict exists $found code_full]
+} -result {1 128.0 0}
+
 # cleanupTests clears the counts, so keep the failures for the exit code
 set failures $::tcltest::numTests(Failed)
 cleanupTests
