@@ -2,7 +2,7 @@ Ramp slope, linearity and reset
 
 * supplies and references
 Vdd_ramp vdd_ramp 0 {vdd}
-Iramp vdd_ramp iramp 0.5u
+Iramp vdd_ramp iramp 0.537u
 Riramp vdd_ramp iramp 1G
 Vref vref 0 1.8
 Rvramp0 vref vramp0 100
@@ -17,10 +17,14 @@ Xdut iramp vramp0 rst rst_b ramp vdd_ramp 0 ramp
 
 * load: Cr into the summing node, whose other capacitor Ca returns to the held amplifier output
 Cwire ramp 0 30f
-XCr1 x ramp cap_cmim w=14.14u l=14.14u
-XCr2 x ramp cap_cmim w=14.14u l=14.14u
-XCa1 x 0 cap_cmim w=14.14u l=14.14u
-XCa2 x 0 cap_cmim w=14.14u l=14.14u
+XCr1 x ramp cap_cmim w=6.67u l=30u
+XCr2 x ramp cap_cmim w=6.67u l=30u
+XCr3 x ramp cap_cmim w=6.67u l=30u
+XCr4 x ramp cap_cmim w=6.67u l=30u
+XCa1 x 0 cap_cmim w=6.67u l=30u
+XCa2 x 0 cap_cmim w=6.67u l=30u
+XCa3 x 0 cap_cmim w=6.67u l=30u
+XCa4 x 0 cap_cmim w=6.67u l=30u
 Rx x xhold 10G
 Vxhold xhold 0 0.6
 
