@@ -5,6 +5,8 @@ Column read noise: .noise of the dark hold state, high gain
 * capacitors and open switches hold are tied to their hold levels, so the
 * operating point is the one that the circuit keeps during a row. The input
 * source sits on the floating diffusion, so the noise is referred to it.
+* The core's inner nets are probed by the names that the drawn core labels
+* (xamp_g, xcmp_first), so the deck runs on the extracted core only.
 .param mm_pixel=1 mm_ramp=1
 .include ../cells/core.spice
 .include ../cells/column.spice
@@ -38,7 +40,7 @@ Rfd fd_src xcol.xpixel.fd 1e15
 * where the CDS transfer is near 1e-5, and they still hold x against the
 * auto-zero switch's leakage at ff_hot, which 10 GOhm could not.
 Vtie_g tie_g 0 0.6
-Rtie_g tie_g xcol.xcore.xamp.g 100Meg
+Rtie_g tie_g xcol.xcore.xamp_g 100Meg
 Vtie_x tie_x 0 0.6
 Rtie_x tie_x xcol.xcore.x 100Meg
 
@@ -76,10 +78,10 @@ option numdgt=9
 * find the hold levels in the reset state
 op
 let fd_hold = v(xcol.xpixel.fd)
-let g_hold = v(xcol.xcore.xamp.g)
+let g_hold = v(xcol.xcore.xamp_g)
 let x_hold = v(xcol.xcore.x)
 let out_hold = v(xcol.xcore.out)
-let first_hold = v(xcol.xcore.xcmp.first)
+let first_hold = v(xcol.xcore.xcmp_first)
 let supply_v = v(vdda_src)
 print fd_hold g_hold x_hold out_hold
 set out_hold = "$&out_hold"
@@ -124,7 +126,7 @@ repeat 24
   alter vtie_x dc = $x_mid
   op
   let out_now = v(xcol.xcore.out)
-  let first_now = v(xcol.xcore.xcmp.first)
+  let first_now = v(xcol.xcore.xcmp_first)
   if out_now > $out_hold
     set g_low = "$g_mid"
   else
@@ -138,21 +140,21 @@ repeat 24
 end
 let out_shift_mv = 1e3 * abs(v(xcol.xcore.out) - $out_hold)
 let x_shift_mv = 1e3 * abs(v(xcol.xcore.x) - $x_hold)
-let first_shift_mv = 1e3 * abs(v(xcol.xcore.xcmp.first) - $first_hold)
+let first_shift_mv = 1e3 * abs(v(xcol.xcore.xcmp_first) - $first_hold)
 print out_shift_mv x_shift_mv first_shift_mv
 
 * follower gain for the quantization term, and the gain from the floating
 * diffusion to the comparator's first stage above the ties' corners
 ac lin 1 10k 10k
 let sf_gain = mag(v(col))
-let hold_gain = mag(v(xcol.xcore.xcmp.first))
+let hold_gain = mag(v(xcol.xcore.xcmp_first))
 print sf_gain hold_gain
 
 * noise at the comparator's first stage; the script weights it by the CDS
 * transfer and refers it to the floating diffusion through hold_gain. The
 * input-referred spectrum is written too, but it rises without bound above
 * the column's bandwidth and is not integrated.
-noise v(xcol.xcore.xcmp.first) vfd dec 40 1 10G
+noise v(xcol.xcore.xcmp_first) vfd dec 40 1 10G
 * the spectrum is the plot before the integrated noise
 setplot previous
 wrdata density.txt onoise_spectrum inoise_spectrum
