@@ -6,7 +6,8 @@ part in it. They worked concrete cases through the plan, recomputed its budgets
 and reported only faults that they could show. Nothing was simulated in the
 review. Each fault below was fixed in the plan, with no limit eased, and is now
 covered by the named test or run. A second reading of the plan added cases S1
-and S2.
+and S2. A review of the first column on the schematic, run bench by bench with
+``signoff sim``, added cases R11 to R17.
 
 .. list-table::
    :header-rows: 1
@@ -42,8 +43,10 @@ and S2.
      - misses the full scale
      - The signal ramp spans 1088 counts, the code is 12 bits in two's
        complement, with over and under flags.
-     - Logic bench (codes near both ends of the signal ramp). The full-scale
-       transistor row is listed in ``signoff/pending``.
+     - Logic bench (codes near both ends of the signal ramp), and the
+       full-scale bench at every corner: a row at 100% of the nominal full
+       scale converts without the over flag at tt (row ``full_scale_tt``), and
+       the full scale in mV is printed at each corner.
    * - R4
      - ss corners with cap wcs. A fixed bench iramp into a larger C_ramp makes
        a level near full scale read over-range, and ff_hot codes run 11% high.
@@ -74,8 +77,11 @@ and S2.
      - degrades margin
      - The colamp output is clamped near 1.2 times full scale above its reset
        level.
-     - An over-exposed row followed by a dark row. Not built yet, listed in
-       ``signoff/pending``.
+     - The over-exposure bench at every corner: x stays within -0.3 V and
+       vddl + 0.3 V (row ``overexposure_x``), the bright row sets over
+       (``overexposure_over``), the clamp swings back by at most 5% of its step
+       (``overexposure_clamp``) and the dark row after it matches the dark row
+       before within 1 LSB (``image_lag``).
    * - R8
      - CI at four corners. At 24 s of CPU for each microsecond a row takes
        minutes and the whole run up to 90 minutes.
@@ -93,10 +99,10 @@ and S2.
      - Noise bench. In the hold state the virtual ground and x are held only by
        capacitors and open switches, so the operating point is set by leakage.
      - makes read noise meaningless
-     - The noise deck ties each such node to its hold level through 10 GOhm,
-       and moves each tie once by the shift that the off switches' leakage
-       gives. The reset kT/C of each switch appears in both counts and
-       cancels.
+     - The noise deck ties each such node to its hold level through
+       100 MOhm, and bisects each tie until out and the comparator's first
+       stage sit at their reset-state levels. The reset kT/C of each switch
+       appears in both counts and cancels.
      - The noise bench prints the operating points of out and x. The test
        ``noise-1`` of ``tests/measure.test`` integrates a known RC to kT/C.
    * - S1
@@ -121,3 +127,57 @@ and S2.
        500 mV below the reset level that the pixel gives at each corner, and
        the gain_ratio bench converts a low-gain step of 0.9 of full scale.
      - ``colload_margin_mv`` at every corner (row ``colload_margin``).
+   * - R11
+     - Seven high-gain rows at tt, four dark, one at half scale and two dark,
+       read 24, 2, 1, 1, 471, 2, 2. Only the first row after start-up read
+       about 24 LSB dark.
+     - the conversion and fpn benches read their dark row from the start-up
+       transient
+     - A start-up shutter holds rst and tx high while the ramp's mirror
+       charges, so the photodiode starts the first row in the state that a
+       dark transfer leaves.
+     - The first two dark rows of the over-exposure bench agree within 1 LSB
+       at every corner (row ``steady_rows``).
+   * - R12
+     - A dark row after a row at five times the high-gain full scale read about
+       14 LSB high, and a high-gain row after a low-gain row 9 LSB high.
+     - image lag of 0.3% of the previous row's signal
+     - The transfer gate has no diffusion of its own on the photodiode side,
+       whose junction charge followed the floating diffusion's level when tx
+       closed, and it is 0.3 um wide.
+     - Row ``image_lag`` of the over-exposure bench, and the attempts in
+       ``doc/attempts/image-lag.md``.
+   * - R13
+     - The bench's full-scale charge converted to 946 codes at tt.
+     - no bench converted the full scale
+     - ``q_fs`` moves the column line by 125 mV at tt.
+     - The full-scale bench (R3).
+   * - R14
+     - R3 and R7 had no transistor bench.
+     - full scale and over-exposure unverified
+     - Short benches at every corner.
+     - Rows ``full_scale_tt``, ``overexposure_x``, ``overexposure_over``,
+       ``overexposure_clamp`` and ``image_lag``.
+   * - R15
+     - Gain sigma 0.121% at tt and 0.146% at ff_hot, of which the
+       capacitors gave 0.106%.
+     - 3% of margin at ff_hot
+     - The capacitor units are 400 um2 (0.075% for both ratios), and the
+       transistor term was found by a decomposition of the fpn bench.
+     - The decomposition table in ``doc/mismatch.md``, the fpn rows, and
+       ``make mismatch`` (300 samples at the worst corner).
+   * - R16
+     - The column load's triode level shift had its gate on vdda. The margin
+       fell to 46.6 mV at ff, -20 C and 3.6 V.
+     - the load can leave saturation
+     - The level shift is a poly resistor carrying the bench reference, so it
+       no longer depends on vdda.
+     - Row ``colload_margin`` at every corner, and the colload bench at the
+       crossings of ``make crossings`` (81 mV at worst).
+   * - R17
+     - The noise bench held the ramp in reset.
+     - the ramp's reset kT/C and sink noise were left out of the read noise
+     - The noise bench adds two kT/C samples of the ramp and its sink's noise
+       current integrated to a dark crossing in each ramp.
+     - ``ramp_noise_uv`` of the noise bench, in ``read_noise_uv``, and the
+       tests ``ramp-1`` to ``ramp-5`` of ``tests/measure.test``.
