@@ -11,17 +11,18 @@ if {![info exists building]} {
 }
 
 # Transistors of colamp and comparator: model, total w, l (um), drawn fingers, drain gate source
+# XMin is drawn in four 9 um fingers rather than its six, so that its row keeps to the stripe.
 set devices {
-  ref         hv_nmos  2.2   0.5   1  ibias_amp  ibias_amp  vss
-  mirror      hv_nmos  2.2   0.5   1  pcas       ibias_amp  vss
+  ref         hv_nmos  4.4   1     1  ibias_amp  ibias_amp  vss
+  mirror      hv_nmos  4.4   1     1  pcas       ibias_amp  vss
   pbias       hv_pmos  1     4     1  pbias      pbias      vdda
   pcas        hv_pmos  2     1     1  pcas       pcas       pbias
   pn          hv_pmos  0.5   4     1  ncas       pbias      vdda
   ncas        hv_nmos  0.5   6     1  ncas       ncas       vss
-  in          hv_nmos  20    0.5   4  n1         xamp_g     vss
+  in          hv_nmos  36    0.5   4  n1         xamp_g     vss
   nc          hv_nmos  10    0.5   2  out        ncas       n1
-  p           hv_pmos  9     4     2  p1         pbias      vdda
-  pc          hv_pmos  9     1     2  out        pcas       p1
+  p           hv_pmos  16    4     2  p1         pbias      vdda
+  pc          hv_pmos  16    1     2  out        pcas       p1
   col2        hv_nmos  1     0.45  1  c2         gain       col
   col3        hv_nmos  1     0.45  1  c3         gain       col
   col4        hv_nmos  1     0.45  1  c4         gain       col
@@ -41,7 +42,9 @@ set devices {
   cndiode     lv_nmos  0.5   1     1  nbias      nbias      vss
   in1         lv_pmos  2     0.5   2  xcmp_first x          vddl
   sink1       lv_nmos  2     1     2  xcmp_first ibias_cmp  vss
-  az          lv_nmos  0.3   0.13  1  xcmp_first az_cmp     x
+  az          lv_nmos  0.3   0.13  1  xcmp_first az_cmp     mid
+  az_x        lv_nmos  0.3   0.13  1  mid        az_cmp     x
+  tie         lv_nmos  0.3   0.13  1  mid        az_cmp_b   cpbias
   az_b        lv_pmos  0.3   0.13  1  xcmp_first az_cmp_b   x
   in2         lv_pmos  2     0.5   2  second     xcmp_first vddl
   sink2       lv_nmos  2     1     2  second     nbias      vss
@@ -55,17 +58,21 @@ set devices {
 set unit {6.67 30}
 set dummy_side 2
 
-# Rows from the bottom edge: kind, then groups of well net and elements
+# Rows from the bottom edge: kind, "flipped" for gates facing down, then groups of well net and elements
 # An element is a device, {edge NAME} with a shorted dummy finger at each end,
-# {abba A B} for a matched pair split in single fingers, or a tap.
+# {abba A B} for a matched pair split in single fingers, a tap, or {space W} left empty.
+# The amplifier's switches sit in the bottom row with their gates facing the bottom edge,
+# and the comparator's switches and inverters in the top row with their gates facing the top
+# edge, so that the control lines stay in the edge channels and never pass the bias and signal nets.
 set rows {
+  {nmos_hv flipped {vss {tap col2 col3 col4 gnd2 gnd3 gnd4 reset dummy tap senseload sensediode tap}}}
   {pmos_hv {vdda {tap p pbias pn tap}}}
   {pmos_hv {vdda {tap pc tap}} {out {tap sense tap}} {vdda {tap pcas tap}}}
-  {nmos_hv {vss {tap col2 col3 col4 gnd2 gnd3 gnd4 reset dummy senseload sensediode tap}}}
   {nmos_hv {vss {tap {edge in} nc shunt ref mirror ncas tap}}}
   array
-  {nmos_lv {vss {tap {abba sink1 sink2} cref cmirror cndiode az inv1n inv2n tap}}}
-  {pmos_lv {vddl {tap {abba in1 in2} cpbias cnbias az_b inv1p inv2p tap}}}
+  {nmos_lv {vss {tap {abba sink1 sink2} cref cmirror cndiode tap}}}
+  {pmos_lv {vddl {tap {abba in1 in2} cpbias cnbias {space 5.0} az_b tap inv1p inv2p tap}}}
+  {nmos_lv {vss {tap {space 15.5} az az_x tie tap inv1n inv2n tap}}}
 }
 
 # Capacitor array rows from the bottom, left and right unit: bottom-plate net (top plate)
@@ -86,6 +93,60 @@ set array_rows {
 set bottom_ports {col az_amp az_amp_b gain gain_b ibias_amp vdda}
 set top_ports {ramp az_cmp az_cmp_b ibias_cmp cmp vddl}
 set inner_labels {out x xamp_g xcmp_first}
+
+# Net groups: tracks of nets in different groups lie apart with a vss line between them.
+# Every bias, signal and sense node is a group of its own, because a bias node that one
+# device kicks (ibias_amp through the clamp's sense device) would pass the kick on to a slow one.
+set supplies {vss vdda vddl}
+set groups {
+  switching {az_amp az_amp_b gain gain_b az_cmp az_cmp_b cmp ramp second third}
+  driven {col c2 c3 c4 n1 p1}
+}
+
+# Vertical Metal3 lines outside the array: net, x (um), and the points that the line joins
+# (floor, ceiling, a channel's number, base or top of the array, the top plates' exit).
+# The array adds the bottom-plate trunks and the lanes in its side dummies.
+set lines {
+  {vss        1.10 floor ceiling}
+  {vss       23.54 floor ceiling}
+  {gain       3.54 floor 0}
+  {gain_b     7.84 floor 0}
+  {az_amp    10.70 floor 0}
+  {az_amp_b  12.13 floor 0}
+  {col        5.05 floor 1}
+  {p1         2.45 1 2}
+  {out        9.55 1 4}
+  {vss       10.45 1 base}
+  {sense     11.05 1 4}
+  {vss       11.65 1 base}
+  {xamp_g    12.32 1 exit}
+  {vss       12.95 1 base}
+  {ibias_amp 13.55 floor 4}
+  {vss       14.15 1 base}
+  {pbias     14.75 1 2}
+  {pcas      14.75 2 3}
+  {vss       15.35 1 base}
+  {vss       20.19 1 base}
+  {ncas      20.79 1 4}
+  {vdda      21.39 floor 2}
+  {sense     21.99 0 1}
+  {second     7.04 5 6}
+  {xcmp_first 9.05 5 7}
+  {vss       11.70 top 7}
+  {x         12.32 exit 7}
+  {vss       12.94 top 7}
+  {cpbias    13.55 5 7}
+  {vss       14.15 top 7}
+  {ibias_cmp 14.75 5 ceiling}
+  {vss       15.35 top 7}
+  {nbias     15.95 5 6}
+  {vddl      18.60 6 ceiling}
+  {az_cmp    20.50 8 ceiling}
+  {az_cmp_b  21.10 7 ceiling}
+  {second    21.70 6 8}
+  {third     22.32 6 8}
+  {cmp       22.94 6 ceiling}
+}
 
 # Grid and wiring rules (um)
 set grid 0.005
@@ -119,9 +180,9 @@ proc square {layer x y half} {
 }
 
 # Place a cell with the lower left corner of its whole box at (x, y)
-proc place {cell x y} {
+proc place {cell x y {orientation 0}} {
   box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
-  getcell $cell
+  getcell $cell $orientation
   select clear
 }
 
@@ -258,7 +319,9 @@ foreach {name model w l fingers drain gate source} $devices {
 lassign $unit unit_w unit_l
 set plate_margin 0.6
 set plate_gap 0.6
+set row_gap 1.0
 set center_gap 1.2
+set shield_width 0.2
 set dummy_plate [expr {$dummy_side + 2 * $plate_margin}]
 set unit_plate_w [expr {$unit_w + 2 * $plate_margin}]
 set unit_plate_l [expr {$unit_l + 2 * $plate_margin}]
@@ -272,41 +335,55 @@ set x [expr {$x + $unit_plate_w + $plate_gap}]
 lappend columns $x [expr {$x + $dummy_plate}]
 set width [expr {$x + $dummy_plate + $rim}]
 set center [expr {([lindex $columns 3] + [lindex $columns 4]) / 2}]
+set left_edge [expr {$edge + $tap_width / 2}]
+set right_edge [expr {$width - $left_edge}]
 
-# Trunks under each active column, one x for each bottom-plate net
-set plate_nets {col c2 c3 c4 out ramp}
-set fixed [dict create]
-foreach net $plate_nets i {0 1 2 3 4 5} {
-  dict lappend fixed $net [expr {[lindex $columns 2] + 0.6 + 1.2 * $i}]
-  dict lappend fixed $net [expr {[lindex $columns 5] - 0.6 - 1.2 * $i}]
+# Bottom-plate trunks of the input capacitors, one under each column of plates
+set under_plates [dict create]
+foreach net {col c2 c3 c4} i {0 1 2 3} {
+  dict set under_plates $net [list [expr {[lindex $columns 2] + 1.2 + 1.2 * $i}] \
+      [expr {[lindex $columns 5] - 1.2 - 1.2 * $i}]]
 }
-dict set fixed xamp_g [list $center]
-dict set fixed x [list $center]
-dict set fixed vss [list [expr {$edge + $tap_width / 2}]]
+
+# Lanes in the side dummies for out and ramp, under the dummies' vss plates
+set side_lane [dict create left [expr {$rim + 2.4}] right [expr {$width - $rim - 2.4}]]
+set lane_sides {out {left right} ramp left}
+
+# Via stacks at a plate's outer edge (lane jumpers) and at its edge on the center gap (links)
+set outer_via [dict create left [expr {[lindex $columns 2] + 0.3}] right [expr {[lindex $columns 5] - 0.3}]]
+set inner_via [dict create left [expr {[lindex $columns 3] - 0.3}] right [expr {[lindex $columns 4] + 0.3}]]
 
 # Place the rows along x
 set placed {}
 foreach row $rows {
   if {$row eq "array"} { lappend placed array; continue }
   set kind [lindex $row 0]
+  set flipped [expr {[lindex $row 1] eq "flipped"}]
+  set groups_here [lrange $row [expr {1 + $flipped}] end]
   set cursor $edge
   set parts {}
   set wells {}
   set first 1
-  foreach group [lrange $row 1 end] {
+  foreach group $groups_here {
     lassign $group well elements
     if {!$first} { set cursor [expr {$cursor + $well_space + 2 * $well_margin - $gap}] }
     set first 0
     set start $cursor
+    set tallest 0
     foreach element $elements {
+      if {[lindex $element 0] eq "space"} {
+        set cursor [expr {$cursor + [lindex $element 1]}]
+        continue
+      }
       foreach p [element_parts $element $kind $well] {
         set core [dict get $p geometry core]
         dict set p x [expr {$cursor - [lindex $core 0]}]
         lappend parts $p
         set cursor [expr {$cursor + [lindex $core 2] - [lindex $core 0] + $gap}]
+        set tallest [expr {max($tallest, [lindex $core 3] - [lindex $core 1])}]
       }
     }
-    lappend wells [list $well $start [expr {$cursor - $gap}]]
+    lappend wells [list $well $start [expr {$cursor - $gap}] $tallest]
   }
   puts "row $kind: [format %.2f [expr {$cursor - $gap - $edge}]] um of [format %.2f [expr {$width - 2 * $edge}]]"
   if {$cursor - $gap > $width - $edge} {
@@ -317,35 +394,147 @@ foreach row $rows {
     lassign [dict get $p geometry core] x1 y1 x2 y2
     set height [expr {max($height, $y2 - $y1)}]
   }
-  lappend placed [dict create kind $kind parts $parts wells $wells height $height]
+  lappend placed [dict create kind $kind parts $parts wells $wells height $height flipped $flipped]
 }
 
-# Collect terminals: strips go to the channel below a row, gates to the channel above
+# Refuse a device that the rows leave out or place twice
+set names {}
+foreach row $rows {
+  foreach group [lrange $row 1 end] {
+    foreach element [lindex $group 1] {
+      switch -- [lindex $element 0] {
+        tap - space {}
+        edge { lappend names [lindex $element 1] }
+        abba { lappend names {*}[lrange $element 1 2] }
+        default { lappend names $element }
+      }
+    }
+  }
+}
+foreach name [dict keys $device_table] {
+  set count [llength [lsearch -all -exact $names $name]]
+  if {$count != 1} { error "device $name is placed $count times" }
+}
+
+# Collect terminals: strips go to the channel below a row, gates to the channel above,
+# and the other way round in a flipped row
 set channels [expr {[llength $placed] + 1}]
 for {set c 0} {$c < $channels} {incr c} { set terminals($c) {} }
 set index 0
 foreach row $placed {
   if {$row ne "array"} {
+    set flipped [dict get $row flipped]
     foreach p [dict get $row parts] {
       set geometry [dict get $p geometry]
       set base [expr {[dict get $p x]}]
-      set bottom [lindex [dict get $geometry core] 1]
+      lassign [dict get $geometry core] -> bottom -> top
       foreach strip [dict get $geometry strips] net [dict get $p nets] {
         lassign $strip x y1 y2
-        lappend terminals($index) [list $net [expr {$base + $x}] [expr {$y1 - $bottom}] above]
+        if {$flipped} {
+          lappend terminals([expr {$index + 1}]) [list $net [expr {$base + $x}] [expr {$top - $y1}] below]
+        } else {
+          lappend terminals($index) [list $net [expr {$base + $x}] [expr {$y1 - $bottom}] above]
+        }
       }
       foreach pad [dict get $geometry gates] net [dict get $p gate_nets] {
         lassign $pad x y1 y2
-        lappend terminals([expr {$index + 1}]) [list $net [expr {$base + $x}] [expr {$y2 - $bottom}] below]
+        if {$flipped} {
+          lappend terminals($index) [list $net [expr {$base + $x}] [expr {$top - $y2}] above]
+        } else {
+          lappend terminals([expr {$index + 1}]) [list $net [expr {$base + $x}] [expr {$y2 - $bottom}] below]
+        }
       }
     }
   }
   incr index
 }
+set below_array [lsearch -exact $placed array]
 
-# Join the two ramp trunks in the channel above the array
-set array_index [lsearch -exact $placed array]
-set joins [dict create [expr {$array_index + 1}] {ramp}]
+# Plates of each net, and which lane, trunk or link reaches each
+set plates [dict create]
+set r 0
+foreach row $array_rows {
+  lassign $row left right top
+  dict lappend plates $left [list $r left]
+  dict lappend plates $right [list $r right]
+  incr r
+}
+
+proc rows_of {net side} {
+  set found {}
+  if {[dict exists $::plates $net]} {
+    foreach plate [dict get $::plates $net] {
+      if {[lindex $plate 1] eq $side} { lappend found [lindex $plate 0] }
+    }
+  }
+  return [lsort -integer $found]
+}
+
+# A lane from below takes its net's plates up to the first plate of a lane from above on
+# the same side, and the lane from above takes the rest of its own.
+set on_lane [dict create]
+foreach side {left right} {
+  set users {}
+  dict for {net sides} $lane_sides {
+    if {$side in $sides} { lappend users $net }
+  }
+  set limit 1e9
+  foreach net $users {
+    if {$net in $top_ports} {
+      set limit [expr {min($limit, [tcl::mathfunc::min 1e9 {*}[rows_of $net $side]])}]
+    }
+  }
+  set highest -1
+  foreach net $users {
+    if {$net ni $top_ports} {
+      foreach r [rows_of $net $side] {
+        if {$r < $limit} { dict lappend on_lane $net [list $r $side]; set highest [expr {max($highest, $r)}] }
+      }
+    }
+  }
+  foreach net $users {
+    if {$net in $top_ports} {
+      foreach r [rows_of $net $side] {
+        if {$r > $highest} { dict lappend on_lane $net [list $r $side] }
+      }
+    }
+  }
+}
+
+# Plates of lane nets that no lane reaches join a diagonal neighbour of their own net
+# across a corner of the center gap, one link to a corner
+set links {}
+set used_corners {}
+set reached [dict create]
+dict for {net list} $on_lane { foreach plate $list { dict set reached $plate $net } }
+set progress 1
+while {$progress} {
+  set progress 0
+  dict for {net sides} $lane_sides {
+    foreach plate [dict get $plates $net] {
+      if {[dict exists $reached $plate]} continue
+      lassign $plate r side
+      set other [expr {$side eq "left" ? "right" : "left"}]
+      foreach neighbour [list [expr {$r - 1}] [expr {$r + 1}]] {
+        set corner [expr {min($r, $neighbour)}]
+        if {$corner in $used_corners} continue
+        set mate [list $neighbour $other]
+        if {[dict exists $reached $mate] && [dict get $reached $mate] eq $net} {
+          lappend links [list $net $plate $mate]
+          lappend used_corners $corner
+          dict set reached $plate $net
+          set progress 1
+          break
+        }
+      }
+    }
+  }
+}
+dict for {net sides} $lane_sides {
+  foreach plate [dict get $plates $net] {
+    if {![dict exists $reached $plate]} { error "no lane or link reaches the $net plate at [join $plate { }]" }
+  }
+}
 
 # Order the tracks of each channel: a net whose stub comes from above must lie
 # above every net whose stub comes up from below at the same x.
@@ -375,6 +564,9 @@ proc track_order {terminals joined} {
       set ra [expr {double($ra) / [llength [dict get $rank $a]]}]
       set rb [expr {double($rb) / [llength [dict get $rank $b]]}]
       if {$ra != $rb} { return [expr {$ra < $rb ? -1 : 1}] }
+      set ga [group_of $a]
+      set gb [group_of $b]
+      if {$ga ne $gb} { return [string compare $ga $gb] }
       return [string compare $a $b]
   }} $rank] $nets]
   while {[llength $left]} {
@@ -393,9 +585,43 @@ proc track_order {terminals joined} {
   return $ordered
 }
 
+proc group_of {net} {
+  if {$net in $::supplies} { return supply }
+  foreach {group nets} $::groups {
+    if {$net in $nets} { return $group }
+  }
+  return $net
+}
+
+# Two tracks side by side need a vss line between them unless they share a group
+proc needs_shield {a b} {
+  if {$a eq $b || $a in $::supplies || $b in $::supplies} { return 0 }
+  return [expr {[group_of $a] ne [group_of $b]}]
+}
+
+# Tracks that the vertical lines ask for in channels where their net has no terminal
+set joins [dict create]
+foreach line $lines {
+  set net [lindex $line 0]
+  foreach point [lrange $line 2 end] {
+    if {[string is integer -strict $point]} { dict lappend joins $point $net }
+  }
+}
+dict for {net sides} $lane_sides {
+  if {$net ni $top_ports} { dict lappend joins $below_array $net }
+}
+
+# Tracks of each channel from the top down, with vss shields between groups
 for {set c 0} {$c < $channels} {incr c} {
-  set joined [expr {[dict exists $joins $c] ? [dict get $joins $c] : {}}]
-  set tracks($c) [track_order $terminals($c) $joined]
+  set joined [expr {[dict exists $joins $c] ? [lsort -unique [dict get $joins $c]] : {}}]
+  set order [track_order $terminals($c) $joined]
+  set tracks($c) {}
+  set previous ""
+  foreach net $order {
+    if {$previous ne "" && [needs_shield $previous $net]} { lappend tracks($c) shield }
+    lappend tracks($c) $net
+    set previous $net
+  }
 }
 
 # Channel heights from track counts and the wells on either side
@@ -416,12 +642,13 @@ for {set c 0} {$c < $channels} {incr c} {
   set pair [lsort [list [string range $below 0 3] [string range $above 0 3]]]
   if {$pair eq {nmos pmos}} { set height [expr {max($height, 2.6)}] }
   if {$pair eq {pmos pmos}} { set height [expr {max($height, $well_space + 2 * $well_margin + 0.1)}] }
-  set channel_bottom($c) $y
   set channel_top($c) [expr {$y + $height}]
   set track_y($c) {}
+  set shield_y($c) {}
   set i 0
   foreach net $tracks($c) {
-    dict set track_y($c) $net [expr {$channel_top($c) - 0.55 - $i * $pitch}]
+    set ty [expr {$channel_top($c) - 0.55 - $i * $pitch}]
+    if {$net eq "shield"} { lappend shield_y($c) $ty } else { dict set track_y($c) $net $ty }
     incr i
   }
   set y $channel_top($c)
@@ -430,7 +657,7 @@ for {set c 0} {$c < $channels} {incr c} {
     set row_base($c) $y
     if {$row eq "array"} {
       set array_base $y
-      set array_height [expr {2 * $dummy_plate + [llength $array_rows] * ($unit_plate_l + $plate_gap) + $plate_gap}]
+      set array_height [expr {2 * $dummy_plate + [llength $array_rows] * ($unit_plate_l + $row_gap) + $row_gap}]
       set y [expr {$y + $array_height}]
     } else {
       set y [expr {$y + [dict get $row height]}]
@@ -438,26 +665,14 @@ for {set c 0} {$c < $channels} {incr c} {
   }
 }
 set ceiling $y
+set array_top [expr {$array_base + $array_height}]
 
 # Array geometry along y
 set unit_y {}
 for {set r 0} {$r < [llength $array_rows]} {incr r} {
-  lappend unit_y [expr {$array_base + $dummy_plate + $plate_gap + $r * ($unit_plate_l + $plate_gap)}]
+  lappend unit_y [expr {$array_base + $dummy_plate + $row_gap + $r * ($unit_plate_l + $row_gap)}]
 }
 set top_dummy_y [expr {$array_base + $array_height - $dummy_plate}]
-
-# Bottom-plate connections: one via stack per unit on its net's trunk
-set stacks [dict create]
-set r 0
-foreach row $array_rows {
-  lassign $row left right top
-  set y0 [lindex $unit_y $r]
-  foreach net [list $left $right] side {0 1} {
-    set x [lindex [dict get $fixed $net] $side]
-    dict lappend stacks $net [list $x [expr {$y0 + $unit_plate_l / 2}]]
-  }
-  incr r
-}
 
 # Top-plate exits in the center gap: x at the top of its block, xamp_g at the bottom
 set exits [dict create]
@@ -474,52 +689,76 @@ foreach row $array_rows {
   incr r
 }
 
-# Trunk spans: channels with a track, array connections and edges
-set trunk_nets [dict create]
-for {set c 0} {$c < $channels} {incr c} {
-  dict for {net ty} $track_y($c) { dict lappend trunk_nets $net $ty }
+# Where a line's points lie along y
+proc point_y {net point} {
+  switch -- $point {
+    floor { return $::floor }
+    ceiling { return $::ceiling }
+    base { return $::array_base }
+    top { return $::array_top }
+    exit { return [dict get $::exits $net] }
+  }
+  if {![dict exists $::track_y($point) $net]} { error "$net has no track in channel $point" }
+  return [dict get $::track_y($point) $net]
 }
-dict for {net points} $stacks {
-  foreach point $points { dict lappend trunk_nets $net [lindex $point 1] }
-}
-dict for {net ty} $exits { dict lappend trunk_nets $net $ty }
-foreach net $bottom_ports { dict lappend trunk_nets $net $floor }
-foreach net $top_ports { dict lappend trunk_nets $net $ceiling }
-dict lappend trunk_nets vss $floor $ceiling
 
+# Vertical lines: the table's, the trunks under the plates with a via stack at each
+# plate's center, and the side lanes with a jumper into each plate that they reach
 set trunks {}
-proc clear {x y1 y2} {
-  foreach trunk $::trunks {
-    lassign $trunk net tx ty1 ty2
-    if {abs($tx - $x) < $::pitch - 1e-6 && $y1 < $ty2 + $::pitch && $y2 > $ty1 - $::pitch} { return 0 }
-  }
-  return 1
+foreach line $lines {
+  set net [lindex $line 0]
+  set ys [lmap point [lrange $line 2 end] { point_y $net $point }]
+  lappend trunks [list $net [lindex $line 1] [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
 }
 
-set auto {}
-dict for {net ys} $trunk_nets {
-  set channels_used 0
-  for {set c 0} {$c < $channels} {incr c} {
-    if {[dict exists $track_y($c) $net]} { incr channels_used }
+set stacks {}
+dict for {net xs} $under_plates {
+  set lowest ""
+  for {set c 0} {$c < $below_array && $lowest eq ""} {incr c} {
+    if {[dict exists $track_y($c) $net]} { set lowest [dict get $track_y($c) $net] }
   }
-  if {[dict exists $fixed $net]} {
-    foreach x [dict get $fixed $net] {
-      lappend trunks [list $net $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
+  foreach side {left right} x $xs {
+    set ys {}
+    foreach r [rows_of $net $side] {
+      set y [expr {[lindex $unit_y $r] + $unit_plate_l / 2}]
+      lappend ys $y
+      lappend stacks [list $x $y]
     }
-  } elseif {$channels_used > 1 || $net in $bottom_ports || $net in $top_ports} {
-    lappend auto $net
+    if {[llength $ys]} { lappend trunks [list $net $x $lowest [tcl::mathfunc::max {*}$ys]] }
   }
 }
-foreach net $auto {
-  set ys [dict get $trunk_nets $net]
-  set y1 [tcl::mathfunc::min {*}$ys]
-  set y2 [tcl::mathfunc::max {*}$ys]
-  set found ""
-  for {set x [expr {$edge + 1.0}]} {$x < $width - $edge} {set x [expr {$x + $pitch / 2}]} {
-    if {[clear $x $y1 $y2]} { set found $x; break }
+
+set jumpers {}
+dict for {net list} $on_lane {
+  foreach side {left right} {
+    set ys {}
+    foreach plate $list {
+      lassign $plate r plate_side
+      if {$plate_side ne $side} continue
+      set y0 [lindex $unit_y $r]
+      set y [expr {$net in $top_ports ? $y0 + $unit_plate_l - 1.5 : $y0 + 1.5}]
+      lappend ys $y
+      lappend jumpers [list $net [dict get $side_lane $side] [dict get $outer_via $side] $y]
+    }
+    if {![llength $ys]} continue
+    if {$net in $top_ports} {
+      lappend trunks [list $net [dict get $side_lane $side] [tcl::mathfunc::min {*}$ys] $ceiling]
+    } else {
+      lappend trunks [list $net [dict get $side_lane $side] [dict get $track_y($below_array) $net] [tcl::mathfunc::max {*}$ys]]
+    }
   }
-  if {$found eq ""} { error "no room for a trunk of $net" }
-  lappend trunks [list $net $found $y1 $y2]
+}
+
+# Refuse lines of different nets that would run too close
+foreach a $trunks {
+  foreach b $trunks {
+    lassign $a net_a xa ya1 ya2
+    lassign $b net_b xb yb1 yb2
+    if {$net_a eq $net_b} continue
+    if {abs($xa - $xb) < $pitch - 1e-6 && $ya1 < $yb2 + $pitch && $yb1 < $ya2 + $pitch} {
+      error "lines of $net_a and $net_b meet near x = [snap $xa]"
+    }
+  }
 }
 
 # Make the capacitor cells, then draw into the top cell
@@ -537,19 +776,24 @@ foreach row $placed {
   set base $row_base($index)
   foreach p [dict get $row parts] {
     set geometry [dict get $p geometry]
-    set bottom [lindex [dict get $geometry core] 1]
-    set dx [dict get $p x]
-    set dy [expr {$base - $bottom}]
-    lassign [dict get $geometry whole] x1 y1
-    place [dict get $p cell] [expr {$dx + $x1}] [expr {$dy + $y1}]
+    lassign [dict get $geometry core] -> bottom -> top
+    lassign [dict get $geometry whole] x1 y1 -> y2
+    set x [expr {[dict get $p x] + $x1}]
+    if {[dict get $row flipped]} {
+      place [dict get $p cell] $x [expr {$base - ($y2 - $top)}] v
+    } else {
+      place [dict get $p cell] $x [expr {$base - ($bottom - $y1)}]
+    }
   }
 
   # Wells of the pmos groups, grown to cover their taps
+  # A well ends above its own group's parts, not at the row's top, because the clamp's well
+  # is out, and the gate line of its sense device would otherwise run over it to the channel.
   if {[string match pmos* $kind]} {
     foreach well [dict get $row wells] {
-      lassign $well net x1 x2
+      lassign $well net x1 x2 tallest
       rect nwell [expr {$x1 - $well_margin}] [expr {$base - $well_margin}] \
-          [expr {$x2 + $well_margin}] [expr {$base + [dict get $row height] + $well_margin}]
+          [expr {$x2 + $well_margin}] [expr {$base + $tallest + $well_margin}]
     }
   }
   incr index
@@ -573,7 +817,7 @@ for {set i 1} {$i < [llength $placed]} {incr i} {
   }
 }
 
-# Stubs, tracks and vias in each channel
+# Stubs, tracks and vias in each channel; supplies and shields run the full width
 set stub_list {}
 for {set c 0} {$c < $channels} {incr c} {
   set spans [dict create]
@@ -581,12 +825,10 @@ for {set c 0} {$c < $channels} {incr c} {
     lassign $t net x y side
     set ty [dict get $track_y($c) $net]
     if {$side eq "above"} {
-      set row_y $row_base($c)
       set y1 [expr {$ty - $wire / 2}]
-      set y2 [expr {$row_y + $y}]
+      set y2 [expr {$row_base($c) + $y}]
     } else {
-      set row_y $row_base([expr {$c - 1}])
-      set y1 [expr {$row_y + $y}]
+      set y1 [expr {$row_base([expr {$c - 1}]) + $y}]
       set y2 [expr {$ty + $wire / 2}]
     }
     rect m1 [expr {$x - $stub / 2}] $y1 [expr {$x + $stub / 2}] $y2
@@ -596,17 +838,30 @@ for {set c 0} {$c < $channels} {incr c} {
   }
   foreach trunk $trunks {
     lassign $trunk net x y1 y2
-    if {[dict exists $track_y($c) $net]} {
-      dict lappend spans $net $x
-      square via2 $x [dict get $track_y($c) $net] [expr {$wire / 2}]
+    set crossed {}
+    if {[dict exists $track_y($c) $net]} { lappend crossed [dict get $track_y($c) $net] }
+    if {$net eq "vss"} { lappend crossed {*}$shield_y($c) }
+    foreach ty $crossed {
+      if {$ty < $y1 - 1e-6 || $ty > $y2 + 1e-6} continue
+      square via2 $x $ty [expr {$wire / 2}]
+      if {[dict exists $track_y($c) $net] && $ty == [dict get $track_y($c) $net]} { dict lappend spans $net $x }
     }
   }
-  dict for {net xs} $spans {
-    set ty [dict get $track_y($c) $net]
-    set x1 [expr {[tcl::mathfunc::min {*}$xs] - $wire / 2}]
-    set x2 [expr {[tcl::mathfunc::max {*}$xs] + $wire / 2}]
+  dict for {net ty} $track_y($c) {
+    if {$net in $supplies} {
+      set x1 [expr {$left_edge - $wire / 2}]
+      set x2 [expr {$right_edge + $wire / 2}]
+    } else {
+      if {![dict exists $spans $net]} { error "$net has a track but no connection in channel $c" }
+      set xs [dict get $spans $net]
+      set x1 [expr {[tcl::mathfunc::min {*}$xs] - $wire / 2}]
+      set x2 [expr {[tcl::mathfunc::max {*}$xs] + $wire / 2}]
+    }
     set short [expr {max(0, 0.6 - ($x2 - $x1)) / 2}]
     rect m2 [expr {$x1 - $short}] [expr {$ty - $wire / 2}] [expr {$x2 + $short}] [expr {$ty + $wire / 2}]
+  }
+  foreach ty $shield_y($c) {
+    rect m2 [expr {$left_edge - $wire / 2}] [expr {$ty - $wire / 2}] [expr {$right_edge + $wire / 2}] [expr {$ty + $wire / 2}]
   }
 }
 
@@ -622,7 +877,7 @@ foreach a $stub_list {
   }
 }
 
-# Trunks on Metal3
+# Vertical lines on Metal3
 foreach trunk $trunks {
   lassign $trunk net x y1 y2
   rect m3 [expr {$x - $wire / 2}] [expr {$y1 - $wire / 2}] [expr {$x + $wire / 2}] [expr {$y2 + $wire / 2}]
@@ -642,7 +897,7 @@ foreach y $row_ys {
 }
 
 # Dummy frame on Metal5 and TopMetal1, tied to vss
-set top_y [expr {$array_base + $array_height}]
+set top_y $array_top
 rect m5 0 $array_base [lindex $columns 1] $top_y
 rect m5 [lindex $columns 6] $array_base $width $top_y
 rect m5 0 $array_base $width [expr {$array_base + $dummy_plate}]
@@ -654,11 +909,20 @@ rect m6 $outer [expr {$array_base + $inset}] $inner [expr {$top_y - $inset}]
 rect m6 [expr {$width - $inner}] [expr {$array_base + $inset}] [expr {$width - $outer}] [expr {$top_y - $inset}]
 rect m6 $outer [expr {$array_base + $inset}] [expr {$width - $outer}] [expr {$array_base + $dummy_plate - $inset}]
 rect m6 $outer [expr {$top_dummy_y + $inset}] [expr {$width - $outer}] [expr {$top_y - $inset}]
-set tie_y [expr {$array_base + $dummy_plate + $plate_gap / 2}]
+set tie_y [expr {$array_base + $dummy_plate + $row_gap / 2}]
 square via5 [expr {([lindex $columns 0] + [lindex $columns 1]) / 2}] $tie_y 0.31
-set vss_x [lindex [dict get $fixed vss] 0]
-square via3 $vss_x $tie_y 0.2
-square via4 $vss_x $tie_y 0.2
+square via3 $left_edge $tie_y 0.2
+square via4 $left_edge $tie_y 0.2
+
+# Shield lines on Metal5 tied to the frame: one in every gap between rows, and one along
+# the center gap between the two exits, so that no plate faces a plate of another net
+foreach y [list $array_base {*}$unit_y] {
+  set middle [expr {$y == $array_base ? $y + $dummy_plate + $row_gap / 2 : $y + $unit_plate_l + $row_gap / 2}]
+  rect m5 [lindex $columns 1] [expr {$middle - $shield_width / 2}] [lindex $columns 6] [expr {$middle + $shield_width / 2}]
+}
+set pad 0.31
+rect m5 [expr {$center - $shield_width / 2}] [expr {[dict get $exits xamp_g] + $pad + 0.5}] \
+    [expr {$center + $shield_width / 2}] [expr {[dict get $exits x] - $pad - 0.5}]
 
 # Top plates: one TopMetal1 strap along the center gap for each block
 set half_strap [expr {($center_gap / 2) + $plate_margin + 0.2}]
@@ -682,12 +946,37 @@ foreach net {xamp_g x} {
 }
 
 # Bottom plates down to their trunks
-dict for {net points} $stacks {
-  foreach point $points {
-    lassign $point x y
-    square via4 $x $y 0.2
-    square via3 $x $y 0.2
+foreach point $stacks {
+  lassign $point x y
+  square via4 $x $y 0.2
+  square via3 $x $y 0.2
+}
+
+# Lane jumpers on Metal3 into the plates' outer edges
+foreach jumper $jumpers {
+  lassign $jumper net lane x y
+  rect m3 [expr {min($lane, $x) - $wire / 2}] [expr {$y - $wire / 2}] [expr {max($lane, $x) + $wire / 2}] [expr {$y + $wire / 2}]
+  square via4 $x $y 0.2
+  square via3 $x $y 0.2
+}
+
+# Corner links on Metal4 from a plate's inner corner, through the center gap, to the diagonal plate
+foreach link $links {
+  lassign $link net a b
+  set ends {}
+  foreach plate [list $a $b] other [list $b $a] {
+    lassign $plate r side
+    set y0 [lindex $unit_y $r]
+    set y [expr {$r < [lindex $other 0] ? $y0 + $unit_plate_l - 0.5 : $y0 + 0.5}]
+    lappend ends [list [dict get $inner_via $side] $y]
+    square via4 [dict get $inner_via $side] $y 0.2
   }
+  lassign $ends end_a end_b
+  lassign $end_a xa ya
+  lassign $end_b xb yb
+  rect m4 [expr {min($xa, $center) - $wire / 2}] [expr {$ya - $wire / 2}] [expr {max($xa, $center) + $wire / 2}] [expr {$ya + $wire / 2}]
+  rect m4 [expr {$center - $wire / 2}] [expr {min($ya, $yb) - $wire / 2}] [expr {$center + $wire / 2}] [expr {max($ya, $yb) + $wire / 2}]
+  rect m4 [expr {min($xb, $center) - $wire / 2}] [expr {$yb - $wire / 2}] [expr {max($xb, $center) + $wire / 2}] [expr {$yb + $wire / 2}]
 }
 
 # Labels
@@ -695,16 +984,21 @@ proc label_on {name layer x y} {
   box values [snap [expr {$x - 0.1}]]um [snap [expr {$y - 0.1}]]um [snap [expr {$x + 0.1}]]um [snap [expr {$y + 0.1}]]um
   label $name c $layer
 }
+set labelled {}
 foreach trunk $trunks {
   lassign $trunk net x y1 y2
-  if {$net in $bottom_ports || $net eq "vss"} { label_on $net m3 $x $y1 }
-  if {$net in $top_ports} { label_on $net m3 $x $y2 }
+  if {$net in $labelled} continue
+  if {($net in $bottom_ports || $net eq "vss") && abs($y1 - $floor) < 1e-6} { label_on $net m3 $x $y1; lappend labelled $net }
+  if {$net in $top_ports && abs($y2 - $ceiling) < 1e-6} { label_on $net m3 $x $y2; lappend labelled $net }
 }
 foreach net $inner_labels {
   foreach trunk $trunks {
     lassign $trunk trunk_net x y1 y2
-    if {$trunk_net eq $net} { label_on $net m3 $x [expr {($y1 + $y2) / 2}]; break }
+    if {$trunk_net eq $net} { label_on $net m3 $x [expr {($y1 + $y2) / 2}]; lappend labelled $net; break }
   }
+}
+foreach net [list {*}$bottom_ports {*}$top_ports vss {*}$inner_labels] {
+  if {$net ni $labelled} { error "no line to label $net on" }
 }
 
 # Write the layout
