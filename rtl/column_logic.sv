@@ -20,9 +20,12 @@ module column_logic #(
     output logic        under
 );
 
-    // Phase lengths in clock counts
-    localparam int RESET_COUNTS       = 50;
-    localparam int SETTLE_COUNTS      = 50;
+    // Phase lengths in clock counts. The column line still creeps for some
+    // hundred ns after rst falls, so the pixel reset is short and the settling
+    // long: 100 ns of reset settles fd, and the amplifier samples 112 counts
+    // after rst falls.
+    localparam int RESET_COUNTS       = 25;
+    localparam int SETTLE_COUNTS      = 75;
     localparam int RELEASE_COUNTS     = 20;
     localparam int RESET_RAMP_COUNTS  = 64;
     localparam int TRANSFER_COUNTS    = 150;

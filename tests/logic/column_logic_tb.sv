@@ -155,10 +155,10 @@ module column_logic_tb;
     endtask
 
     task automatic check_phases();
-        check(px_rst_fall - px_rst_rise == 50, "px_rst high 50 counts");
-        check(ramp_fall[0] - px_rst_fall == 50, "ramp released 50 counts after px_rst falls");
+        check(px_rst_fall - px_rst_rise == 25, "px_rst high 25 counts");
+        check(ramp_fall[0] - px_rst_fall == 75, "ramp released 75 counts after px_rst falls");
         check(az_amp_fall - ramp_fall[0] == FALL_COUNTS, "az_amp released after the auto-zero fall");
-        check(az_amp_fall - px_rst_fall == 50 + FALL_COUNTS, "px_rst falls 50 counts plus the fall before az_amp");
+        check(az_amp_fall - px_rst_fall == 75 + FALL_COUNTS, "px_rst falls 75 counts plus the fall before az_amp");
         check(az_cmp_fall - az_amp_fall == 2, "az_cmp released 2 counts after az_amp");
         check(ramp_rise[0] - az_amp_fall == 3, "ramp returns 3 counts after az_amp");
         check(ramp_fall[1] - az_amp_fall == 20, "reset ramp starts after the 20-count release");
