@@ -1,7 +1,7 @@
 // Column conversion control
 
 module column_logic #(
-    parameter int FALL_COUNTS = 37
+    parameter int FALL_COUNTS = 41
 ) (
     input  logic        clk,
     input  logic        rst_n,

@@ -4,7 +4,7 @@
 
 module column_logic_tb;
 
-    localparam int FALL_COUNTS = 37;
+    localparam int FALL_COUNTS = 41;
     localparam int NEVER       = -1;
 
     logic        clk = 1'b0;
