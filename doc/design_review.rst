@@ -111,7 +111,7 @@ and S2. A review of the first column on the schematic, run bench by bench with
        while the offset row, read from interpolated edges, still passes.
      - yield loss
      - The comparator's delay is about 10 ns (2.5 counts) at every corner.
-       The ramp falls 41 counts during auto-zero, so the fall, the ramp's
+       The ramp falls 42 counts during auto-zero, so the fall, the ramp's
        return, the delay and the synchronizer put the crossing near count 32. A row whose code is flagged, or whose logic code differs
        from its interpolated code by more than 1.5, fails its bench.
      - ``reset_count`` at every corner (row ``reset_window``), and the check

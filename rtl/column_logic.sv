@@ -1,7 +1,7 @@
 // Column conversion control
 
 module column_logic #(
-    parameter int FALL_COUNTS = 41
+    parameter int FALL_COUNTS = 42
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -22,15 +22,17 @@ module column_logic #(
 
     // Phase lengths in clock counts. The column line still creeps for some
     // hundred ns after rst falls, so the pixel reset is short and the settling
-    // long: 100 ns of reset settles fd, and the amplifier samples 112 counts
-    // after rst falls.
+    // long: 100 ns of reset settles fd, and the amplifier samples 117 counts
+    // after rst falls. The ramp's return after the comparator's release kicks
+    // the amplifier and, through Cin, the column line, so the reset ramp waits
+    // 160 ns for both to settle, and the code is out in 5 counts.
     localparam int RESET_COUNTS       = 25;
     localparam int SETTLE_COUNTS      = 75;
-    localparam int RELEASE_COUNTS     = 20;
+    localparam int RELEASE_COUNTS     = 40;
     localparam int RESET_RAMP_COUNTS  = 64;
     localparam int TRANSFER_COUNTS    = 150;
     localparam int SIGNAL_RAMP_COUNTS = 1088;
-    localparam int OUT_COUNTS         = 25;
+    localparam int OUT_COUNTS         = 5;
 
     // Release and transfer timing within their phases
     localparam int AZ_CMP_RELEASE = 2;

@@ -86,7 +86,7 @@ proc rows {table {allow_over 0}} {
         }
 
         # column drift from the amplifier's release to the end of the reset ramp
-        set release [measure::first_after [measure::edges $times [measure::column $table az_amp] $threshold fall] [expr {$reset_start - 30 * $period}]]
+        set release [measure::first_after [measure::edges $times [measure::column $table az_amp] $threshold fall] [expr {$reset_start - 60 * $period}]]
         if {$release eq "" || $release > $reset_start} {
             fail "no release of az_amp before a reset ramp"
         }

@@ -4,7 +4,7 @@
 
 module column_logic_tb;
 
-    localparam int FALL_COUNTS = 41;
+    localparam int FALL_COUNTS = 42;
     localparam int NEVER       = -1;
 
     logic        clk = 1'b0;
@@ -161,14 +161,14 @@ module column_logic_tb;
         check(az_amp_fall - px_rst_fall == 75 + FALL_COUNTS, "px_rst falls 75 counts plus the fall before az_amp");
         check(az_cmp_fall - az_amp_fall == 2, "az_cmp released 2 counts after az_amp");
         check(ramp_rise[0] - az_amp_fall == 3, "ramp returns 3 counts after az_amp");
-        check(ramp_fall[1] - az_amp_fall == 20, "reset ramp starts after the 20-count release");
+        check(ramp_fall[1] - az_amp_fall == 40, "reset ramp starts after the 40-count release");
         check(ramp_rise[1] - ramp_fall[1] == 64, "reset ramp lasts 64 counts");
         check(px_tx_rise - ramp_rise[1] == 10, "px_tx rises 10 counts into transfer");
         check(px_tx_fall - px_tx_rise == 50, "px_tx high 50 counts");
         check(ramp_fall[2] - ramp_rise[1] == 150, "transfer lasts 150 counts");
         check(ramp_rise[2] - ramp_fall[2] == 1088, "signal ramp lasts 1088 counts");
         check(valid_rise == ramp_rise[2], "valid rises as the signal ramp ends");
-        check(valid_fall - valid_rise == 25, "valid high 25 counts");
+        check(valid_fall - valid_rise == 5, "valid high 5 counts");
         check(!code_moved_while_valid, "code held while valid");
         check(az_amp && az_cmp && ramp_rst && !px_rst && !px_tx, "idle levels after the row");
     endtask
