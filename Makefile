@@ -78,3 +78,30 @@ layout-check: layout
 # Picture of the core for the documents
 layout-view: layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd gds=$(BUILD)/layout/core.gds -rd png=doc/core-layout.png -r layout/view.py
+
+# Column mismatch: 300 fpn samples at the worst corner of the 30-sample runs, and decomposition cases
+MISMATCH_CORNER  ?= ss_cold
+MISMATCH_SAMPLES ?= 300
+MISMATCH_JOBS    ?= 3
+MISMATCH_OUT     ?= $(BUILD)/mismatch/fpn-$(MISMATCH_CORNER)-$(MISMATCH_SAMPLES)
+MISMATCH_REPORT  ?= doc/mismatch-$(MISMATCH_SAMPLES).txt
+MISMATCH_RUN      = signoff sim signoff/column.toml fpn --corner $(MISMATCH_CORNER) --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS)
+MISMATCH_CASE    ?= transistors
+
+.PHONY: mismatch mismatch-case mismatch-test
+
+# A missed row still gets its report, so signoff's exit status is only printed here
+mismatch: cosim mismatch-test
+	@mkdir -p $(BUILD)/mismatch
+	( $(MISMATCH_RUN) --out $(MISMATCH_OUT) 2>&1 || echo "mismatch: signoff sim exited with status $$?" ) | tee $(MISMATCH_OUT).log
+	tclsh scripts/mismatch_report.tcl $(MISMATCH_OUT) $(MISMATCH_OUT).log $(MISMATCH_CORNER) $(MISMATCH_SAMPLES) "$(MISMATCH_RUN)" > $(MISMATCH_REPORT).new
+	mv $(MISMATCH_REPORT).new $(MISMATCH_REPORT)
+	cat $(MISMATCH_REPORT)
+
+# One case of doc/mismatch.md, for example: make mismatch-case MISMATCH_CASE=colamp MISMATCH_CORNER=tt
+mismatch-case: cosim
+	tclsh scripts/mismatch_case.tcl $(MISMATCH_CASE)
+	signoff sim build/mismatch/$(MISMATCH_CASE)/column.toml fpn --corner $(MISMATCH_CORNER) --samples 30 -j $(MISMATCH_JOBS) --out $(BUILD)/mismatch/fpn-$(MISMATCH_CASE)-$(MISMATCH_CORNER)
+
+mismatch-test:
+	tclsh tests/mismatch.test

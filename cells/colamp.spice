@@ -2,18 +2,18 @@
 .subckt colamp col out az az_b gain gain_b ibias vdda vss
 
 * bias reference
-XMref ibias ibias vss vss sg13_hv_nmos w=2.2u l=0.5u $ 1 uA at the input device's density, so ibias sits near the virtual ground
-XMmirror pcas ibias vss vss sg13_hv_nmos w=2.2u l=0.5u $ copies the 1 uA reference into the PMOS bias stack
+XMref ibias ibias vss vss sg13_hv_nmos w=4.4u l=1u $ 1 uA; 4.4 um2 with XMmirror holds the core current to about 6 % sigma, and ibias stays near the virtual ground for the clamp
+XMmirror pcas ibias vss vss sg13_hv_nmos w=4.4u l=1u $ copies the 1 uA reference into the PMOS bias stack
 XMpbias pbias pbias vdda vdda sg13_hv_pmos w=1u l=4u $ W/L of 1/4 keeps the load's gm and noise low
 XMpcas pcas pcas pbias vdda sg13_hv_pmos w=2u l=1u $ stacked diode, gate of the PMOS cascode
 XMpn ncas pbias vdda vdda sg13_hv_pmos w=0.5u l=4u $ 0.5 uA for the NMOS cascode bias
 XMncas ncas ncas vss vss sg13_hv_nmos w=0.5u l=6u $ long diode in strong inversion, about 1 V
 
 * cascoded core
-XMin n1 g vss vss sg13_hv_nmos w=20u l=0.5u ng=4 $ gm/Id near 15 at 9 uA, 10 um2 of gate keeps the feedback factor near 1/5
+XMin n1 g vss vss sg13_hv_nmos w=36u l=0.5u ng=6 $ gm/Id near 15 at 16 uA, the virtual ground at its old level; 18 um2 of gate costs 1 % of the feedback factor
 XMnc out ncas n1 vss sg13_hv_nmos w=10u l=0.5u ng=2 $ holds the input device's drain near 0.25 V
-XMp p1 pbias vdda vdda sg13_hv_pmos w=9u l=4u ng=2 $ 9 times the bias diode, 9 uA
-XMpc out pcas p1 vdda sg13_hv_pmos w=9u l=1u ng=2 $ same density as the pcas diode
+XMp p1 pbias vdda vdda sg13_hv_pmos w=16u l=4u ng=2 $ 16 times the bias diode, 16 uA, settles a full-scale step in 270 ns at ss_hot
+XMpc out pcas p1 vdda sg13_hv_pmos w=16u l=1u ng=2 $ scaled with XMp
 
 * input and feedback capacitors
 * Each unit Cu is two 200 um2 cap_cmim in parallel, 400 um2 (about 600 fF),

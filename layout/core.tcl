@@ -42,7 +42,7 @@ set devices {
   cndiode     lv_nmos  0.5   1     1  nbias      nbias      vss
   in1         lv_pmos  2     0.5   2  xcmp_first x          vddl
   sink1       lv_nmos  2     1     2  xcmp_first ibias_cmp  vss
-  az          lv_nmos  0.3   0.13  1  xcmp_first az_cmp     mid
+  az          lv_nmos  0.3   0.5   1  xcmp_first az_cmp     mid
   az_x        lv_nmos  0.3   0.13  1  mid        az_cmp     x
   tie         lv_nmos  0.3   0.13  1  mid        az_cmp_b   cpbias
   az_b        lv_pmos  0.3   0.13  1  xcmp_first az_cmp_b   x
@@ -72,7 +72,7 @@ set rows {
   array
   {nmos_lv {vss {tap {abba sink1 sink2} cref cmirror cndiode tap}}}
   {pmos_lv {vddl {tap {abba in1 in2} cpbias cnbias {space 5.0} az_b tap inv1p inv2p tap}}}
-  {nmos_lv {vss {tap {space 15.5} az az_x tie tap inv1n inv2n tap}}}
+  {nmos_lv {vss {tap {space 15.1} az az_x tie tap inv1n inv2n tap}}}
 }
 
 # Capacitor array rows from the bottom, left and right unit: bottom-plate net (top plate)
