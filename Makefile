@@ -26,6 +26,7 @@ test: cosim
 
 tcl:
 	tclsh tests/measure.test
+	tclsh tests/mismatch.test
 
 signoff: cosim layout
 	@for config in $(CONFIGS); do \
