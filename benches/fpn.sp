@@ -13,4 +13,4 @@ Vgain gain_hi_a 0 {vddl}
 Ipd xpd.well 0 pwl(0 0
 + 8.56u 0 8.5605u {0.5*q_fs/200n} 8.76u {0.5*q_fs/200n} 8.7605u 0)
 
-.csparam tstop=12.3u tlast=10u
+.csparam tstop=12.5u tlast=10.15u

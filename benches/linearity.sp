@@ -20,4 +20,4 @@ Ipd xpd.well 0 pwl(0 0
 + 20.56u 0 20.5605u {0.65*q_fs/200n} 20.76u {0.65*q_fs/200n} 20.7605u 0
 + 26.56u 0 26.5605u {0.85*q_fs/200n} 26.76u {0.85*q_fs/200n} 26.7605u 0)
 
-.csparam tstop=31.9u tlast=28u
+.csparam tstop=32.1u tlast=28.15u

@@ -14,4 +14,4 @@ Vgain gain_hi_a 0 {vddl}
 Ipd xpd.well 0 pwl(0 0
 + 14.56u 0 14.5605u {5*q_fs/200n} 14.76u {5*q_fs/200n} 14.7605u 0)
 
-.csparam tstop=24.4u tlast=22u
+.csparam tstop=24.4u tlast=22.15u
