@@ -29,20 +29,7 @@ proc read_file {path} {
 
 # Sample a column at a time by linear interpolation
 proc sample {table name time} {
-    set times [measure::column $table time]
-    set values [measure::column $table $name]
-    set index [lsearch -bisect -real $times $time]
-    if {$index < 0 || $index >= [llength $times] - 1} {
-        fail "no $name sample at $time s"
-    }
-    set t0 [lindex $times $index]
-    set t1 [lindex $times $index+1]
-    set v0 [lindex $values $index]
-    set v1 [lindex $values $index+1]
-    if {$t1 == $t0} {
-        return $v1
-    }
-    return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+    return [measure::sample [measure::column $table time] [measure::column $table $name] $time]
 }
 
 # Measure each row's column step, ramp slope and codes

@@ -11,41 +11,96 @@ This IP is one column of an image sensor on the IHP SG13G2 process. It contains 
 
 The amplifier samples the column line while the pixel sits at its reset level and amplifies the change by 4 (high gain) or 1 (low gain). Its output and the falling ramp meet at node x through two equal capacitors, so the 1.2 V comparator sees half of each swing. The photodiode, the references, the row driver and the 2 pF column line are the testbench's.
 
+## Design
+
+The capacitors of the amplifier (Cin = 4 Cu, Cf = 1 Cu) and of the summing node (Ca = Cr = 2 Cu) are built from one unit, Cu, drawn as two 200 um2 cap_cmim in parallel (400 um2, about 600 fF). With the kit's 1%·um matching, Cin/Cf matches to 0.056% and Ca/Cr to 0.050%, 0.075% of gain sigma together. The amplifier runs at 16 uA so that it settles a full-scale step within 300 ns into these capacitors. The comparator's auto-zero switch is a T switch whose middle node is held at a replica of x's trip level while the switch is off, because the single switch's leakage at ff_hot spread the column gain by 0.08%. The mismatch budget and its decomposition are in `doc/mismatch.md`.
+
+The column load is a cascoded NMOS sink whose cascode gate sits a poly-resistor drop (rppd, about 290 kOhm at the 1.375 uA reference) above the sink's gate, so its headroom no longer depends on vdda. The pixel's transfer gate has no diffusion of its own on the photodiode side, because a pinned photodiode forms that side. A kit junction there held charge that followed the floating diffusion's level and gave 0.3% image lag.
+
+The logic resets the pixel for 25 counts and lets the column line settle for 75 counts before the ramp's 42-count fall in auto-zero. The amplifier and then the comparator are released, the ramp returns to its start, and the reset ramp begins 40 counts after the amplifier's release. The transfer takes 150 counts, the signal ramp 1088 and the code is out in 5, so a row is still 1480 counts (5.92 us). At start-up the row benches hold rst and tx high while the ramp's mirror charges, so the first row starts in the state that a dark transfer leaves.
+
+## Layout
+
+The core (amplifier, Ca, Cr and comparator) is drawn by `layout/core.tcl` in Magic as one stripe of 24.64 um by 388.9 um (9582 um2), which sets a column pitch of 24.64 um. The capacitor units lie in a common-centroid array of two columns inside a ring of dummies, Cin with Cf and Ca with Cr interleaved. The amplifier's input device and the comparator's input pair are matched groups with end dummies. Switching lines, bias nodes and signal nodes run in separate tracks with vss shields between them, and every port and the probed nets (out, x, xamp_g, xcmp_first) are labelled on metal in the top cell. `make layout` writes `build/layout/core.gds`, `make layout-check` measures LU.b and the wide-metal spacing with `layout/rules.py` (KLayout's Python, because Magic's Tcl has no region operations to grow the ties or filter spaces by width and run), and `make layout-view` draws `doc/core-layout.png`.
+
+![Core layout](doc/core-layout.png)
+
+`signoff run signoff/core.toml` checks the core alone: DRC with the kit's deck, LVS against `cells/core.spice`, extraction, and the stability bench on the extracted core. The column configuration `signoff/column.toml` simulates the same extracted core in every column bench, and the pixel, column load, ramp and level shifters as schematics.
+
 ## Results
 
-Every figure below comes from the transistor schematic (no layout is drawn yet), simulated in ngspice by `bash .ci/run` in a fresh clone, with the column logic running in Icarus through d_cosim. The mismatch runs of that run are at tt, and their ranges over the other corners come from `signoff sim signoff/column.toml fpn --corner CORNER`. The dark and mid-scale codes, the ramp slope and the full scale are printed by the conversion bench. The typical corner is tt, 3.3 V, 1.2 V, 27 C. The range is over tt, ss_cold (3.0 V, 1.08 V, -20 C), ss_hot (3.0 V, 1.08 V, 85 C) and ff_hot (3.6 V, 1.32 V, 85 C).
+Every figure in the table comes from `signoff run signoff/column.toml` inside `bash .ci/run` on a fresh clone, where the core (amplifier, Ca, Cr, comparator) is simulated from its extracted layout and the pixel, column load, ramp and level shifters from their schematics. The logic runs in Icarus through d_cosim. The typical corner is tt, 3.3 V, 1.2 V, 27 C, and the range is over tt, ss_cold (3.0 V, 1.08 V, -20 C), ss_hot (3.0 V, 1.08 V, 85 C) and ff_hot (3.6 V, 1.32 V, 85 C). The mismatch rows run 30 fixed-seed samples at tt in CI, and their values at the other corners come from `signoff sim signoff/column.toml fpn --corner CORNER --samples 30` (table of `doc/mismatch.md`).
 
 | Figure | Bench | Typical | Range over the four corners | Limit |
 |---|---|---|---|---|
-| Conversion error, dark and mid-scale | conversion | 0.06% | 0.06 to 0.58% | 3% at tt, 15% |
-| Dark code, high gain | conversion | 24 | 22 to 32 | |
-| Mid-scale code (0.5 of full scale) | conversion | 473 | 461 to 481 | |
-| Reset crossing in its 64-count window | conversion | 33.6 counts | 30.0 to 34.9 | 32 ± 8 |
-| Column line settling at the amplifier's release | conversion | 0.06 LSB | 0.06 to 0.21 | 0.25 LSB |
-| Ramp slope | conversion | 488 uV/count | 444 to 542 | |
-| High-gain full scale on the column line | conversion | 124.9 mV | 113.6 to 138.6 | |
-| Column power, ramp and counter excluded | conversion | 77 uW | 64 to 92 | 150 uW at tt |
-| End-point linearity, five levels | linearity | 0.02 LSB | 0.01 to 0.83 | 3 LSB at tt, 8 LSB |
-| Gain ratio | gain_ratio | 4.000 | 3.999 to 4.000 | 4.00 ± 2% |
-| Offset sigma, 30 samples | fpn | 0.048 LSB | 0.042 to 0.147 | 0.5 LSB |
-| Gain sigma over mean, 30 samples | fpn | 0.121% | 0.121 to 0.146% | 0.15% |
-| Read noise at the floating diffusion | noise | 257 uV rms | 239 to 285 | 450 uV rms |
-| Amplifier phase margin, high and low gain | stability | 94, 91 deg | 91 to 94 | 60 deg |
-| Comparator phase margin in auto-zero | stability | 95 deg | 91 to 96 | 60 deg |
-| Comparator delay at the ramp's slope | comparator | 9.5 ns | 9.5 to 10.7 | 30 ns |
-| Amplifier settling to 0.25 LSB | colamp | 151 ns | 151 to 214 | 300 ns |
-| Column-load margin at the low-gain full scale | colload | 93 mV | 68 to 179 | 50 mV |
-| Floating-diffusion shift in a dark transfer | pixel | 0.02 LSB | 0.02 to 0.15 | 0.25 LSB |
+| Conversion error, dark and mid-scale | conversion | 0.32% | 0.15 to 0.37% | 3% at tt, 15% |
+| Dark code, high gain | conversion | 0 | -1 to 0 | |
+| Mid-scale code (0.5 of full scale) | conversion | 519 | 495 to 519 | |
+| Reset crossing in its 64-count window | conversion and others | 34 counts | 28.0 to 35.3 | 32 ± 8 |
+| Column line movement after the amplifier samples it | conversion | 0.17 LSB | 0.004 to 0.38 | 0.25 LSB, open |
+| Ramp slope | conversion | 480 uV/count | 438 to 532 | |
+| High-gain full scale on the column line | conversion | 123.0 mV | 112.0 to 136.3 | |
+| Column power, ramp and counter excluded | conversion | 98 uW | 83 to 113 | 150 uW at tt |
+| Full-scale row without over | full_scale | code 1038, no over | | no over at tt |
+| End-point linearity, five levels | linearity | 0.05 LSB | 0.04 to 0.21 | 3 LSB at tt, 8 LSB |
+| Gain ratio | gain_ratio | 4.003 | 4.000 to 4.006 | 4.00 ± 2% |
+| Offset sigma, 30 samples | fpn | 0.061 LSB | | 0.5 LSB |
+| Gain sigma over mean, 30 samples | fpn | 0.072% | | 0.15% |
+| Read noise at the floating diffusion | noise | 197 uV rms | 186 to 236 | 450 uV rms |
+| Ramp's share of the read noise | noise | 17 uV rms | 15 to 20 | |
+| Amplifier phase margin, high and low gain | stability | 97.5, 91.9 deg | 91.8 to 97.8 | 60 deg |
+| Comparator phase margin in auto-zero | stability | 93.9 deg | 89.1 to 94.7 | 60 deg |
+| Comparator delay at the ramp's slope | comparator | 24.1 ns | 24.1 to 26.5 | 30 ns |
+| Amplifier closed-loop gain, high and low | colamp | 3.983, 0.996 | 3.977 to 3.984 | ± 1% |
+| Amplifier settling to 0.25 LSB | colamp | 276 ns | 216 to 329 | 300 ns, open |
+| Column-load margin at the low-gain full scale | colload | 165 mV | 122 to 167 | 50 mV |
+| Floating-diffusion shift in a dark transfer | pixel | 0.003 LSB | 0.002 to 0.011 | 0.25 LSB |
+| x margin to its rails in a row at 5 times full scale | overexposure | 318 mV | 294 to 348 | 0 mV |
+| Clamp swing-back in that row | overexposure | 7.9% | 6.0 to 8.0 | 5%, open |
+| Dark row after that row against the dark row before | overexposure | 0.05 LSB | 0.05 to 0.78 | 1 LSB |
+| First two dark rows after start-up | overexposure | 0.05 LSB | 0.003 to 0.08 | 1 LSB |
+| Core area | layout | 24.64 by 388.9 um, 9582 um2 | | |
 
-Column power is taken from vdda, with the three bench references, and from vddl. The kit buffers on vddd that drive the phases are left out. The read noise is an estimate from `.noise` in the hold state, weighted by the CDS transfer over the 214 counts between the two crossings, with the quantization of both counts added. ngspice has no periodic noise analysis and its devices are silent in a transient. The dark code of about 24 is the transfer gate's channel charge that returns to the photodiode at the end of each transfer and is read out by the next one, so it is a constant black level. Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending`.
+On the schematic the amplifier settles in 182 to 271 ns and the clamp swings back by 2.3 to 3.8%. The extracted core misses both, and the column line's movement misses at ss_hot. These three rows are open in `signoff/pending` with their best figures, and their attempts are recorded in `doc/attempts/`. The core's own configuration, `signoff run signoff/core.toml`, ends in SIGNOFF PASS with phase margins of 96.8 to 97.8 deg (high gain), 91.8 to 92.1 deg (low gain) and 89.1 to 94.7 deg (comparator auto-zero) on the extracted core.
 
-The kit's MOS subcircuits compute junction areas and perimeters from w, l and ng when as is left at 0, which every cell relies on, and the core and column tops carry estimated wire loads on their long nets.
+Column power is taken from vdda, with the three bench references, and from vddl. The kit buffers on vddd that drive the phases are left out. The read noise is an estimate from `.noise`, because ngspice has no periodic noise analysis and its devices are silent in a transient. The column's noise is taken in the hold state and weighted by the CDS transfer over the 214 counts between the two crossings. To that are added the quantization of both counts and the ramp's own noise, which CDS does not cancel because the ramp is reset between its two ramps: two kT/C samples of the ramp's capacitance, taken from the integrated reset noise of a copy of the ramp on its column's load, and its sink's noise current integrated over the 32 counts to a dark crossing in each ramp. At ss_hot one operating point of the noise deck converged only through ngspice's transient fallback, and the bench prints how far out and the first stage sit from their reset-state levels there.
 
-One 5.9 us row of the whole column at tt takes 11.7 s of CPU (the conversion deck run to 8.4 us less the same deck run to its first row at 2.5 us, one ngspice thread). The whole of `bash .ci/run` in a fresh clone, with every bench at the four corners and the 30-sample mismatch run at tt, took 3 min 4 s on 8 cores (22 min of CPU).
+The dark code is 0 or -1 at every corner. The first row after a cold start read 24 LSB in the first column, because the photodiode started empty at 0 V, so the row benches now start with a shutter that leaves the photodiode as a dark transfer does. The full-scale bench converts 100% of the nominal full scale (125 mV on col) at tt to code 1038, because the extracted ramp runs 1.6% slow. The ramp slope follows the cap_cmim corner, and the array trims its shared ramp.
+
+The whole of `bash .ci/run` in a fresh clone, with every bench at the four corners, the 30-sample mismatch run at tt and both configurations, took 15 min 50 s on 8 cores while three other simulation jobs shared the machine. One conversion row bench at tt took 98 s of CPU there.
+
+### Mismatch
+
+The fpn bench was split by what draws mismatch (`make mismatch-case`), at tt and ff_hot, and the results are in `doc/mismatch.md`. The capacitors give 0.074% of gain sigma, the transistors 0.05%, and the largest transistor term was the comparator's auto-zero switch leaking into x at ff_hot. `make mismatch` runs 300 samples at ss_cold, the corner with the highest 30-sample gain sigma on the schematic, and writes `doc/mismatch-300.txt`: MISMATCH300.
+
+### Range crossings
+
+Each block's bench was run once outside CI at the crossings that the four signed-off corners leave out, by `make crossings` (`scripts/crossings.tcl`, which adds four corners to a copy of the column configuration). The core is extracted. The corners are ss_cold, ff at 3.0 V and 85 C, ff at 3.6 V and -20 C, ss transistors with bcs resistors and capacitors at 3.0 V and 85 C, and ff transistors with wcs passives at 3.6 V and 85 C.
+
+| Bench | Figure | ss_cold | ff_hot_3v0 | ff_cold_3v6 | ss_hot_passives_bcs | ff_hot_passives_wcs |
+|---|---|---|---|---|---|---|
+| pixel | dark_shift_lsb | 0.0028739 | 0.008404 | 0.00051263 | 0.0091602 | 0.011151 |
+| pixel | charge_error_pct | 0.0051833 | 0.0067259 | 0.0066585 | 0.015648 | 0.008605 |
+| colload | colload_margin_mv | 167.28 | 114.77 | 178.14 | 81.421 | 184.79 |
+| colamp | gain_high | 3.9843 | 3.9777 | 3.9829 | 3.9792 | 3.9783 |
+| colamp | gain_low | 0.99594 | 0.99428 | 0.99559 | 0.99466 | 0.99445 |
+| colamp | settle_ns | 216.27 | 328.94 | 245.72 | 308.56 | 337.36 |
+| comparator | delay_ns | 26.163 | 24.316 | 22.9 | 26.532 | 25.478 |
+| ramp | slope_uv_per_count | 443.98 | 541.3 | 541.96 | 540.99 | 444.71 |
+| ramp | ramp_inl_uv | 6.6404 | 11.636 | 14.884 | 9.6021 | 9.242 |
+| ramp | reset_ns | 14.069 | 8.657 | 5.283 | 13.048 | 7.088 |
+| levelshift | delay_rise_ns | 0.977 | 0.72295 | 0.43921 | 1.1267 | 0.53666 |
+| levelshift | delay_fall_ns | 1.0734 | 0.75926 | 0.45349 | 1.2225 | 0.55425 |
+| levelshift | ls_static_na | 0.0026494 | 3.6925 | 0.068021 | 0.063975 | 4.4525 |
+| stability | pm_high_deg | 97.811 | 96.841 | 98.05 | 96.735 | 97.171 |
+| stability | pm_low_deg | 92.006 | 91.873 | 91.839 | 91.931 | 91.978 |
+| stability | pm_cmp_az_deg | 89.091 | 94.561 | 94.377 | 90.939 | 94.814 |
+
+Every row holds at these crossings except the amplifier's settling on the extracted core, which reads 309 to 337 ns at the three fast or hot crossings against its 300 ns row (open, as at ff_hot). At ff with 3.6 V and -20 C, the column load keeps 178 mV of margin, and with bcs passives against ss transistors at 85 C 81 mV, its lowest (rppd's resistance is then lowest and the sink's saturation voltage highest). The ramp slope follows cap_cmim by ±10%.
 
 ## Usage
 
-The design needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog 13, Tcl with tcllib, GNU make, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The design needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog 13, Magic, Netgen, KLayout with its Python module, Tcl with tcllib, GNU make, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 To convert a dark and a mid-scale high-gain row at typical and print their codes:
 
@@ -59,16 +114,17 @@ To run every test, as CI does:
 make test
 ```
 
-`make test` builds the logic's simulation from source, runs the Tcl measurement tests and the logic's own testbench, runs `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending`. `bash .ci/run` installs the Debian packages that this needs and calls `make test`.
+`make test` builds the logic's simulation and the core's layout from source, runs the Tcl measurement tests, the logic's own testbench and the layout rule checks with their tests, runs `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending`. `bash .ci/run` installs the Debian packages that this needs and calls `make test`. Longer runs are make targets whose results are recorded here: `make mismatch` (300 fpn samples), `make mismatch-case` (one case of the mismatch split) and `make crossings`.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block, with the core and column tops |
+| `layout/` | the core's Magic script, the LU.b and wide-metal checks, and the layout view |
 | `rtl/column_logic.sv` | conversion control, synchronizer and 12-bit up/down counter |
 | `benches/` | ngspice decks, the photodiode model, the row driver and the references |
-| `scripts/` | Tcl measurement of row codes, INL and CDS noise |
-| `tests/` | tcltest tests of the measurements and the logic's testbench |
-| `signoff/` | configuration, the specification's locked limits and the pending list |
-| `doc/` | the design review's table and the notes on design failures |
+| `scripts/` | Tcl measurement of row codes, INL, CDS and ramp noise, the mismatch split and report, and the range crossings |
+| `tests/` | tcltest tests of the measurements, the layout rule tests, the logic's testbench and the planted faults |
+| `signoff/` | configurations, the specification's locked limits and the pending list |
+| `doc/` | the design review's table, the mismatch record, the notes on design failures and the attempts on open rows |
