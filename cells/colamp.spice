@@ -10,7 +10,7 @@ XMpn ncas pbias vdda vdda sg13_hv_pmos w=0.5u l=4u $ 0.5 uA for the NMOS cascode
 XMncas ncas ncas vss vss sg13_hv_nmos w=0.5u l=6u $ long diode in strong inversion, about 1 V
 
 * cascoded core
-XMin n1 g vss vss sg13_hv_nmos w=36u l=0.5u ng=6 $ gm/Id near 15 at 16 uA, the virtual ground at its old level; 18 um2 of gate costs 1 % of the feedback factor
+XMin n1 g vss vss sg13_hv_nmos w=36u l=0.5u ng=6 $ the 9 uA design's current density at 16 uA, so the virtual ground and the clamp stay put; 18 um2 of gate costs about 2 % of the feedback factor
 XMnc out ncas n1 vss sg13_hv_nmos w=10u l=0.5u ng=2 $ holds the input device's drain near 0.25 V
 XMp p1 pbias vdda vdda sg13_hv_pmos w=16u l=4u ng=2 $ 16 times the bias diode, 16 uA, settles a full-scale step in 270 ns at ss_hot
 XMpc out pcas p1 vdda sg13_hv_pmos w=16u l=1u ng=2 $ scaled with XMp

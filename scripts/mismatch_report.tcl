@@ -117,6 +117,23 @@ proc report::signoff_rows {log rows} {
     return $found
 }
 
+# Tell whether a sample simulated an extracted layout
+#
+# The kit's MOS take pre_layout=0 only in an extracted netlist.
+proc report::netlist {folder bench corner} {
+    set path [file join $folder spec $bench ${corner}_sample_1 cells.spice]
+    if {![file readable $path]} {
+        error "report: no cells.spice at $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    if {[regexp {pre_layout=0} $text]} {
+        return "an extracted layout for the drawn blocks and schematics for the rest"
+    }
+    return "the transistor schematic"
+}
+
 # Summarise the samples as the committed report's text
 proc report::summary {folder log bench corner count command} {
     variable offset_window
@@ -147,7 +164,7 @@ proc report::summary {folder log bench corner count command} {
 
     set lines {}
     lappend lines "Column fixed-pattern noise from $count mismatch samples"
-    lappend lines "Written by scripts/mismatch_report.tcl (make mismatch) from the transistor schematic."
+    lappend lines "Written by scripts/mismatch_report.tcl (make mismatch) from [netlist $folder $bench $corner]."
     lappend lines "Run: $command"
     lappend lines ""
     lappend lines [format "%-34s %s" "Corner" $corner]

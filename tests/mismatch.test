@@ -23,6 +23,9 @@ proc fake_run {name offsets gains {log yes}} {
         if {$offset eq "-"} {
             continue
         }
+        set handle [open [file join $run cells.spice] w]
+        puts $handle [expr {$name eq "extracted" ? "X0 a b c d sg13_hv_nmos w=1u l=1u pre_layout=0" : "XM1 a b c d sg13_hv_nmos w=1u l=1u"}]
+        close $handle
         set handle [open [file join $run post.log] w]
         puts $handle "column_post: fpn from $run"
         if {$offset ne "x"} {
@@ -103,6 +106,12 @@ test report-6 {signoff's own rows are quoted} -body {
     set folder [fake_run quoted {1 2 3 4} {100 101 99 100}]
     set text [summary $folder 4]
     list [regexp {offset_sigma: met on the schematic: 1.29 LSB} $text] [regexp {gain_sigma: met on the schematic: 0.0082} $text]
+} -result {1 1}
+
+test report-6b {the report names the netlist that was simulated} -body {
+    set schematic [summary [fake_run schematic {1 2 3 4} {100 101 99 100}] 4]
+    set extracted [summary [fake_run extracted {1 2 3 4} {100 101 99 100}] 4]
+    list [regexp {from the transistor schematic} $schematic] [regexp {from an extracted layout} $extracted]
 } -result {1 1}
 
 test report-7 {a missing run folder fails} -body {
