@@ -67,7 +67,7 @@ Column power is taken from vdda, with the three bench references, and from vddl.
 
 The dark code is 0 or -1 at every corner. The first row after a cold start read 24 LSB in the first column, because the photodiode started empty at 0 V, so the row benches now start with a shutter that leaves the photodiode as a dark transfer does. The full-scale bench converts 100% of the nominal full scale (125 mV on col) at tt to code 1038, because the extracted ramp runs 1.6% slow. The ramp slope follows the cap_cmim corner, and the array trims its shared ramp.
 
-The whole of `bash .ci/run` in a fresh clone, with every bench at the four corners, the 30-sample mismatch run at tt and both configurations, took 15 min 50 s on 8 cores while three other simulation jobs shared the machine. One conversion row bench at tt took 98 s of CPU there.
+The whole of `bash .ci/run` in a fresh clone, with every bench at the four corners, the 30-sample mismatch run at tt and both configurations, took 10 min 4 s on 8 cores, with nothing else running (15 min 50 s in an earlier run that shared the machine with eight other simulation jobs).
 
 ### Mismatch
 
