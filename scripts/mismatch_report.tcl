@@ -179,7 +179,8 @@ proc report::summary {folder log bench corner count command} {
     lappend lines [format "%-22s %10.4f %10.4f to %10.4f" "Offset (LSB)" $offset_sigma $offset_low $offset_high]
     lappend lines [format "%-22s %10.4f %10.4f to %10.4f" "Gain over mean (%)" [expr {100 * $gain_relative}] [expr {100 * $gain_low}] [expr {100 * $gain_high}]]
     lappend lines ""
-    lappend lines "The intervals are the chi-square bounds of a sigma from [expr {$good - 1}] degrees of freedom,"
+    set freedom [expr {$good - 1}]
+    lappend lines "The intervals are the chi-square bounds of a sigma from $freedom [expr {$freedom == 1 ? {degree} : {degrees}}] of freedom,"
     lappend lines "with the mean gain taken as exact. Means: offset [format %.4f $offset_mean] LSB, gain [format %.3f $gain_mean] counts."
     lappend lines ""
     lappend lines "signoff's rows:"

@@ -43,7 +43,7 @@ The capacitors give 0.075% together, which leaves 0.066% for the transistors wit
 
 Each case holds every device of the PDK nominal (mm_ok = 0) except the group that it names, in copies of the cells and benches under `build/mismatch/CASE/`. A group is the subcircuit that holds the device, the kit's standard cells (logic) or the testbench's own devices (bench). A nominal device draws no random number, so the later devices take other draws than in the full run. Each case is therefore an independent 30-sample estimate, and the cases add in quadrature only within their scatter.
 
-The split runs on the core's schematic, because an extraction does not carry mm_ok device by device. It was run at ff_hot, the corner that read highest when it began, and not at tt. The first block of the table is the design before the changes below (the amplifier at 9 uA, a single NMOS auto-zero switch). The benches changed between some of those runs, as the notes say.
+The split runs on the core's schematic, because an extraction does not carry mm_ok device by device. It was run block by block at ff_hot, the corner that read highest when it began, and at tt only for the capacitors and transistors of the final cells. The first block of the table is the design before the changes below (the amplifier at 9 uA, a single NMOS auto-zero switch), and the last three rows are the final cells. The benches changed between some of those runs, as the notes say.
 
 | Case | Design | Corner | Gain sigma over mean | Offset sigma | Run |
 |---|---|---|---|---|---|
@@ -55,6 +55,9 @@ The split runs on the core's schematic, because an extraction does not carry mm_
 | colload | before | ff_hot | 0.030% | 0.040 LSB | `make mismatch-case MISMATCH_CASE=colload MISMATCH_CORNER=ff_hot` |
 | levelshift | before | ff_hot | 0.019% | 0.055 LSB | `make mismatch-case MISMATCH_CASE=levelshift MISMATCH_CORNER=ff_hot` |
 | comparator (3) | T switch | ff_hot | 0.023% | 0.074 LSB | `make mismatch-case MISMATCH_CASE=comparator MISMATCH_CORNER=ff_hot` |
+| transistors | final | tt | 0.021% | 0.034 LSB | `make mismatch-case MISMATCH_CASE=transistors MISMATCH_CORNER=tt` |
+| capacitors | final | tt | 0.078% | 0.021 LSB | `make mismatch-case MISMATCH_CASE=capacitors MISMATCH_CORNER=tt` |
+| transistors | final | ff_hot | 0.030% | 0.066 LSB | `make mismatch-case MISMATCH_CASE=transistors MISMATCH_CORNER=ff_hot` |
 
 Notes:
 
