@@ -43,8 +43,8 @@ XMdummy g az_b g vss sg13_hv_nmos w=0.3u l=0.45u $ half width, takes back the re
 
 * output clamp
 * The sense device's current goes to vss through a dead-zone sink, so below full scale it draws only nanoamperes from out.
-XMsense sense ibias out out sg13_hv_pmos w=0.7u l=2u $ own well on out, clamps 0.67 to 0.86 V above the reset level over corners
+XMsense sense ibias out out sg13_hv_pmos w=0.7u l=2u $ own well on out, clamps 0.82 to 1.0 V above the reset level over corners
 XMsenseload sense ibias vss vss sg13_hv_nmos w=0.3u l=4u $ dead zone of about 25 nA
-XMsensediode sense sense vss vss sg13_hv_nmos w=0.3u l=2u $ low impedance on sense, avoids a relaxation oscillation
-XMshunt out sense vss vss sg13_hv_nmos w=8u l=0.5u $ about 100 times the diode, sinks the whole 9 uA
+XMsensediode sense sense vss vss sg13_hv_nmos w=0.6u l=2u $ W/L of 0.3 puts the sense pole above the clamp loop's crossover (swing-back 8 % at 0.15 on the extracted core)
+XMshunt out sense vss vss sg13_hv_nmos w=8u l=0.5u $ about 50 times the diode, sinks the whole 16 uA
 .ends colamp

@@ -68,15 +68,18 @@ and S2. A review of the first column on the schematic, run bench by bench with
      - Any row. The amplifier was released with the pixel reset, so the rst
        feedthrough arrived after the amplifier had sampled.
      - blocks the column
-     - rst falls 200 ns before az_amp is released.
+     - rst falls 588 ns before az_amp is released. The ramp's fall in
+       auto-zero and its return also come before the release, because the
+       fall drags the amplifier's virtual ground and, through Cin, the column
+       line (``doc/attempts/col-settle.md``).
      - Logic bench (phase order), and ``col_settle_lsb`` of the conversion
        bench, at most 0.25 (row ``col_settle``).
    * - R7
      - Bright pixel in high gain at ff_hot. The amplifier output rises to
        vdda and drives x to about 2.0 V against a 1.32 V comparator supply.
      - degrades margin
-     - The colamp output is clamped near 1.2 times full scale above its reset
-       level.
+     - The colamp output is clamped 0.80 to 1.0 V above its reset level, 1.6
+       to 2 times its full scale.
      - The over-exposure bench at every corner: x stays within -0.3 V and
        vddl + 0.3 V (row ``overexposure_x``), the bright row sets over
        (``overexposure_over``), the clamp swings back by at most 5% of its step

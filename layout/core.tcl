@@ -33,7 +33,7 @@ set devices {
   dummy       hv_nmos  0.3   0.45  1  xamp_g     az_amp_b   xamp_g
   sense       hv_pmos  0.7   2     1  sense      ibias_amp  out
   senseload   hv_nmos  0.3   4     1  sense      ibias_amp  vss
-  sensediode  hv_nmos  0.3   2     1  sense      sense      vss
+  sensediode  hv_nmos  0.6   2     1  sense      sense      vss
   shunt       hv_nmos  8     0.5   2  out        sense      vss
   cref        lv_nmos  0.5   1     1  ibias_cmp  ibias_cmp  vss
   cmirror     lv_nmos  0.5   1     1  cpbias     ibias_cmp  vss

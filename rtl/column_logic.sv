@@ -20,23 +20,28 @@ module column_logic #(
     output logic        under
 );
 
-    // Phase lengths in clock counts. The column line still creeps for some
-    // hundred ns after rst falls, so the pixel reset is short and the settling
-    // long: 100 ns of reset settles fd, and the amplifier samples 117 counts
-    // after rst falls. The ramp's return after the comparator's release kicks
-    // the amplifier and, through Cin, the column line, so the reset ramp waits
-    // 160 ns for both to settle, and the code is out in 5 counts.
+    // Phase lengths in clock counts. rst feeds through to fd, so the pixel
+    // reset is short (100 ns settles fd) and the line settles for 200 ns with
+    // the amplifier in reset. The ramp then falls while the comparator is in
+    // auto-zero. The comparator is released first and the ramp returns 8 ns
+    // later, both while the amplifier is still in reset: the ramp's fall
+    // drives x, out and g, and through Cin the column line, and its return
+    // steps them, so the line has 212 ns to settle from both before the
+    // amplifier samples it, 40 ns before the reset ramp. The code is out in
+    // 5 counts.
     localparam int RESET_COUNTS       = 25;
-    localparam int SETTLE_COUNTS      = 75;
-    localparam int RELEASE_COUNTS     = 40;
+    localparam int SETTLE_COUNTS      = 50;
+    localparam int RELEASE_COUNTS     = 65;
     localparam int RESET_RAMP_COUNTS  = 64;
     localparam int TRANSFER_COUNTS    = 150;
     localparam int SIGNAL_RAMP_COUNTS = 1088;
     localparam int OUT_COUNTS         = 5;
 
-    // Release and transfer timing within their phases
-    localparam int AZ_CMP_RELEASE = 2;
-    localparam int RAMP_RETURN    = 3;
+    // Release and transfer timing within their phases: the comparator is
+    // released as the release phase starts, the ramp returns 2 counts and
+    // the amplifier is released 55 counts into it.
+    localparam int RAMP_RETURN    = 2;
+    localparam int AZ_AMP_RELEASE = 55;
     localparam int TX_START       = 10;
     localparam int TX_COUNTS      = 50;
 
@@ -130,8 +135,8 @@ module column_logic #(
             px_rst   <= phase_next == RESET;
             px_tx    <= phase_next == TRANSFER && count_next >= 11'(TX_START)
                         && count_next < 11'(TX_START + TX_COUNTS);
-            az_amp   <= held_next;
-            az_cmp   <= held_next || (phase_next == RELEASE && count_next < 11'(AZ_CMP_RELEASE));
+            az_amp   <= held_next || (phase_next == RELEASE && count_next < 11'(AZ_AMP_RELEASE));
+            az_cmp   <= held_next;
             ramp_rst <= !(phase_next == AZ_FALL || phase_next == RESET_RAMP || phase_next == SIGNAL_RAMP
                           || (phase_next == RELEASE && count_next < 11'(RAMP_RETURN)));
             valid    <= phase_next == OUT;

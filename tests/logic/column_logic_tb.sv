@@ -156,12 +156,12 @@ module column_logic_tb;
 
     task automatic check_phases();
         check(px_rst_fall - px_rst_rise == 25, "px_rst high 25 counts");
-        check(ramp_fall[0] - px_rst_fall == 75, "ramp released 75 counts after px_rst falls");
-        check(az_amp_fall - ramp_fall[0] == FALL_COUNTS, "az_amp released after the auto-zero fall");
-        check(az_amp_fall - px_rst_fall == 75 + FALL_COUNTS, "px_rst falls 75 counts plus the fall before az_amp");
-        check(az_cmp_fall - az_amp_fall == 2, "az_cmp released 2 counts after az_amp");
-        check(ramp_rise[0] - az_amp_fall == 3, "ramp returns 3 counts after az_amp");
-        check(ramp_fall[1] - az_amp_fall == 40, "reset ramp starts after the 40-count release");
+        check(ramp_fall[0] - px_rst_fall == 50, "ramp released 50 counts after px_rst falls");
+        check(az_cmp_fall - ramp_fall[0] == FALL_COUNTS, "az_cmp released after the auto-zero fall");
+        check(az_cmp_fall - px_rst_fall == 50 + FALL_COUNTS, "px_rst falls 50 counts plus the fall before az_cmp");
+        check(ramp_rise[0] - az_cmp_fall == 2, "ramp returns 2 counts after az_cmp");
+        check(az_amp_fall - az_cmp_fall == 55, "az_amp released 53 counts after the ramp's return");
+        check(ramp_fall[1] - az_cmp_fall == 65, "reset ramp starts after the 65-count release");
         check(ramp_rise[1] - ramp_fall[1] == 64, "reset ramp lasts 64 counts");
         check(px_tx_rise - ramp_rise[1] == 10, "px_tx rises 10 counts into transfer");
         check(px_tx_fall - px_tx_rise == 50, "px_tx high 50 counts");

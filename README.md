@@ -17,7 +17,7 @@ The capacitors of the amplifier (Cin = 4 Cu, Cf = 1 Cu) and of the summing node 
 
 The column load is a cascoded NMOS sink whose cascode gate sits a poly-resistor drop (rppd, about 290 kOhm at the 1.375 uA reference) above the sink's gate, so its headroom no longer depends on vdda. The pixel's transfer gate has no diffusion of its own on the photodiode side, because a pinned photodiode forms that side. A kit junction there held charge that followed the floating diffusion's level and gave 0.3% image lag.
 
-The logic resets the pixel for 25 counts and lets the column line settle for 75 counts before the ramp's 42-count fall in auto-zero. The amplifier and then the comparator are released, the ramp returns to its start, and the reset ramp begins 40 counts after the amplifier's release. The transfer takes 150 counts, the signal ramp 1088 and the code is out in 5, so a row is still 1480 counts (5.92 us). At start-up the row benches hold rst and tx high while the ramp's mirror charges, so the first row starts in the state that a dark transfer leaves.
+The logic resets the pixel for 25 counts and lets the column line settle for 50 counts before the ramp's 42-count fall in auto-zero. The comparator is released first and the ramp returns to its start 2 counts later, both with the amplifier still in reset, because the fall drags the amplifier's virtual ground and, through Cin, the column line, and the return steps them (doc/attempts/col-settle.md). The amplifier samples the line 53 counts after the return, and the reset ramp begins 10 counts later. The transfer takes 150 counts, the signal ramp 1088 and the code is out in 5, so a row takes 1489 counts (5.96 us) from the pixel reset to the end of valid, within the benches' 6 us row period. At start-up the row benches hold rst and tx high while the ramp's mirror charges, so the first row starts in the state that a dark transfer leaves.
 
 ## Layout
 

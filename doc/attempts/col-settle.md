@@ -2,12 +2,19 @@
 
 The row col_settle holds the movement of the column line from the amplifier's release to the end of the reset ramp to 0.25 LSB (31 uV on col). With the 400 um2 capacitor units it read 0.41 to 0.60 LSB at tt on the schematic (0.06 LSB with 200 um2 units).
 
-Two things move col in that window. The line still creeps from the rst feedthrough for several hundred ns, and every edge of the ramp (its release, its return above the stored level and its next release) steps x, which the amplifier's output follows briefly, and Cf and Cin carry that to col. With Cin at 2.4 pF, a ramp edge moves col by about 0.6 mV for some 20 ns, and by 50 to 150 uV for the next 200 ns.
-
 | Attempt | Change | tt | ss_hot | Worst corner | Outcome |
 |---|---|---|---|---|---|
-| Start | reset 50 counts, settling 50, release 20 | 0.41 to 0.60 LSB | not run | not run | |
+| Start | reset 50 counts, settling 50, release 20; az_amp, then az_cmp, then the ramp's return | 0.41 to 0.60 LSB | not run | not run | |
 | 1 | reset 25 counts and settling 75, so the amplifier samples 117 counts after rst falls | 0.10 to 0.20 LSB | 0.10 to 0.43 LSB | ss_hot | kept |
 | 2 | release phase 40 counts instead of 20 (code out 5 counts instead of 25), so the reset ramp starts 160 ns after the ramp's return | 0.08 to 0.17 LSB | 0.12 to 0.38 LSB | ss_hot | kept |
+| 3a | az_cmp released first, the ramp's return 2 counts later and az_amp 20 counts into the release phase, so that the return comes while the amplifier is in reset | not run | 0.79 to 0.97 LSB | ss_hot | rejected |
+| 3b | as 3a, az_amp 30 counts into the release phase | 0.32 to 0.34 LSB | 0.39 to 0.49 LSB | ss_hot | rejected |
+| 3c | as 3a, settling 50 counts and release phase 65, az_amp 55 counts into it (the row keeps its length) | 0.003 to 0.019 LSB | 0.009 to 0.093 LSB | ss_hot | kept, row met at every corner |
 
-The figures are from `signoff sim signoff/column.toml conversion` on the extracted core. The row length is unchanged. At ss_hot the second row of the bench still reads 0.38 LSB, where the ramp's release at the start of the reset ramp moves col by 170 uV and col is 50 uV from its sampled level at the end of the ramp. The same edges occur at the signal ramp, so the error that reaches the code is smaller than the figure, but the row measures col alone and stays open in `signoff/pending` with its best figure, 0.38 LSB at ss_hot. A third attempt would keep the ramp's edges from stepping x, for example by returning the ramp before the comparator's release and taking the reset window's centre from the fall instead.
+The figures are from `signoff sim signoff/column.toml conversion` on the extracted core (3a at ss_hot alone).
+
+## What moved the line
+
+Runs of the ss_hot conversion deck with the column's currents and inner nodes saved (the follower's and the load's currents through zero-volt sources, fd, g) showed the cause that attempts 1 and 2 had missed. The line was not still creeping from the rst feedthrough: it was held off its level by the amplifier's virtual ground. While the ramp falls in the auto-zero, the comparator's auto-zero loop holds x only against a decaying slope, so Ca draws a changing current from out, and the amplifier, in reset with g tied to out, lets g drift by about 1 uV/ns. Through Cin that drift pushes about 3 nA into the line, which the follower answers by sitting about 40 uV high. At the amplifier's release (then at the end of the fall) the line was sampled 40 uV off, and once the ramp had returned and g stopped moving, it settled 40 to 50 uV lower within the reset ramp: 0.38 LSB.
+
+The ramp's return steps x by about 8 mV and kicks the line by about 0.7 mV, and with the amplifier in reset the line comes back with a time constant near 100 ns at ss_hot, so 80 or 112 ns between the return and the release (3a, 3b) left the line sampled during its recovery. Attempt 3c takes 25 counts from the settling phase, which the amplifier no longer needs once the fall and the return precede its release, and gives them to the time between the return and the release: the amplifier samples the line 212 ns after the return and 147 counts after rst falls (117 before), and 40 ns later the reset ramp begins. The reset count drops by about 1.7 counts, because the amplifier's release step now reaches the comparator after its auto-zero: 26.2 to 33.3 counts over the corners against 24 to 40.
