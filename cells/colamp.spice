@@ -2,17 +2,17 @@
 .subckt colamp col out az az_b gain gain_b ibias vdda vss
 
 * bias reference
-XMref ibias ibias vss vss sg13_hv_nmos w=4.4u l=1u $ 1 uA; 4.4 um2 with XMmirror holds the core current to about 6 % sigma, and ibias stays near the virtual ground for the clamp
-XMmirror pcas ibias vss vss sg13_hv_nmos w=4.4u l=1u $ copies the 1 uA reference into the PMOS bias stack
-XMpbias pbias pbias vdda vdda sg13_hv_pmos w=1u l=4u $ W/L of 1/4 keeps the load's gm and noise low
-XMpcas pcas pcas pbias vdda sg13_hv_pmos w=2u l=1u $ stacked diode, gate of the PMOS cascode
-XMpn ncas pbias vdda vdda sg13_hv_pmos w=0.5u l=4u $ 0.5 uA for the NMOS cascode bias
+XMref ibias ibias vss vss sg13_hv_nmos w=4.4u l=1u $ 1 uA; 4.4 um2 with XMmirror's 8.8 holds the core current to about 6 % sigma, and ibias stays near the virtual ground for the clamp
+XMmirror pcas ibias vss vss sg13_hv_nmos w=8.8u l=1u $ 2 uA into the PMOS bias stack, so that the stack recovers in half the time from the charge that a full-scale step at out couples into it
+XMpbias pbias pbias vdda vdda sg13_hv_pmos w=2u l=4u $ W/L of 1/2 at 2 uA, the load is 8 times this diode
+XMpcas pcas pcas pbias vdda sg13_hv_pmos w=4u l=1u $ stacked diode, gate of the PMOS cascode, scaled with XMpbias
+XMpn ncas pbias vdda vdda sg13_hv_pmos w=0.5u l=4u $ a quarter of XMpbias, 0.5 uA for the NMOS cascode bias
 XMncas ncas ncas vss vss sg13_hv_nmos w=0.5u l=6u $ long diode in strong inversion, about 1 V
 
 * cascoded core
 XMin n1 g vss vss sg13_hv_nmos w=36u l=0.5u ng=6 $ the 9 uA design's current density at 16 uA, so the virtual ground and the clamp stay put; 18 um2 of gate costs about 2 % of the feedback factor
 XMnc out ncas n1 vss sg13_hv_nmos w=10u l=0.5u ng=2 $ holds the input device's drain near 0.25 V
-XMp p1 pbias vdda vdda sg13_hv_pmos w=16u l=4u ng=2 $ 16 times the bias diode, 16 uA, settles a full-scale step in 270 ns at ss_hot
+XMp p1 pbias vdda vdda sg13_hv_pmos w=16u l=4u ng=2 $ 8 times the bias diode, 16 uA, settles a full-scale step in 270 ns at ss_hot
 XMpc out pcas p1 vdda sg13_hv_pmos w=16u l=1u ng=2 $ scaled with XMp
 
 * input and feedback capacitors

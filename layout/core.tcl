@@ -14,9 +14,9 @@ if {![info exists building]} {
 # XMin is drawn in four 9 um fingers rather than its six, so that its row keeps to the stripe.
 set devices {
   ref         hv_nmos  4.4   1     1  ibias_amp  ibias_amp  vss
-  mirror      hv_nmos  4.4   1     1  pcas       ibias_amp  vss
-  pbias       hv_pmos  1     4     1  pbias      pbias      vdda
-  pcas        hv_pmos  2     1     1  pcas       pcas       pbias
+  mirror      hv_nmos  8.8   1     1  pcas       ibias_amp  vss
+  pbias       hv_pmos  2     4     1  pbias      pbias      vdda
+  pcas        hv_pmos  4     1     1  pcas       pcas       pbias
   pn          hv_pmos  0.5   4     1  ncas       pbias      vdda
   ncas        hv_nmos  0.5   6     1  ncas       ncas       vss
   in          hv_nmos  36    0.5   4  n1         xamp_g     vss

@@ -6,4 +6,4 @@ The load and cascode were raised to 16 uA (XMp and XMpc 16u wide) and the mirror
 
 On the schematic, settling is now 212 ns at tt, 235 ns at ss_cold, 271 ns at ss_hot and 182 ns at ff_hot, the core current sigma is 6%, and the phase margins are 92 to 99 deg (`signoff sim signoff/column.toml stability colamp --schematic`). Above 16 uA the settling time no longer falls: 18 uA gave the same 271 ns at ss_hot.
 
-The extracted core settles in 216 to 329 ns and still misses at ff_hot, with a 0.4 mV tail at out. In the extracted colamp deck at ff_hot, removing the clamp's shunt left the tail as it was (331 ns), while removing the sense device gave 254 ns and halving its width gave 239 ns, so the tail comes from the sense device's current out of out. Halving the sense device on the schematic, however, slowed ss_hot to 318 ns, so the device was left at 0.7u and that row stays open.
+The extracted core settles in 216 to 329 ns and still misses at ff_hot, with a 0.4 mV tail at out. In the extracted colamp deck at ff_hot, removing the clamp's shunt left the tail as it was (331 ns), while removing the sense device gave 254 ns and halving its width gave 239 ns, so the tail comes from the sense device's current out of out. Halving the sense device on the schematic, however, slowed ss_hot to 318 ns, so the device was left at 0.7u. The sense device's current was not the whole story: saved bias nodes showed the step's charge, coupled through the sense device's gate into ibias_amp and through the cascode into pcas, settling out of the PMOS bias stack with a time constant near 90 ns. The stack now runs at 2 uA with diodes twice as wide, and the extracted core settles in 191 to 268 ns (doc/attempts/colamp-settling.md).
