@@ -18,3 +18,5 @@ The figures are from `signoff sim signoff/column.toml conversion` on the extract
 Runs of the ss_hot conversion deck with the column's currents and inner nodes saved (the follower's and the load's currents through zero-volt sources, fd, g) showed the cause that attempts 1 and 2 had missed. The line was not still creeping from the rst feedthrough: it was held off its level by the amplifier's virtual ground. While the ramp falls in the auto-zero, the comparator's auto-zero loop holds x only against a decaying slope, so Ca draws a changing current from out, and the amplifier, in reset with g tied to out, lets g drift by about 1 uV/ns. Through Cin that drift pushes about 3 nA into the line, which the follower answers by sitting about 40 uV high. At the amplifier's release (then at the end of the fall) the line was sampled 40 uV off, and once the ramp had returned and g stopped moving, it settled 40 to 50 uV lower within the reset ramp: 0.38 LSB.
 
 The ramp's return steps x by about 8 mV and kicks the line by about 0.7 mV, and with the amplifier in reset the line comes back with a time constant near 100 ns at ss_hot, so 80 or 112 ns between the return and the release (3a, 3b) left the line sampled during its recovery. Attempt 3c takes 25 counts from the settling phase, which the amplifier no longer needs once the fall and the return precede its release, and gives them to the time between the return and the release: the amplifier samples the line 212 ns after the return and 147 counts after rst falls (117 before), and 40 ns later the reset ramp begins. The reset count drops by about 1.7 counts, because the amplifier's release step now reaches the comparator after its auto-zero: 26.2 to 33.3 counts over the corners against 24 to 40.
+
+After the amplifier's bias stack went to 2 uA (doc/attempts/colamp-settling.md, attempt 4), `signoff run signoff/column.toml` reads 0.005 to 0.10 LSB, 0.10 at ss_hot.
