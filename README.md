@@ -13,7 +13,7 @@ The amplifier samples the column line while the pixel sits at its reset level an
 
 ## Design
 
-The capacitors of the amplifier (Cin = 4 Cu, Cf = 1 Cu) and of the summing node (Ca = Cr = 2 Cu) are built from one unit, Cu, drawn as two 200 um2 cap_cmim in parallel (400 um2, about 600 fF). With the kit's 1%·um matching, Cin/Cf matches to 0.056% and Ca/Cr to 0.050%, 0.075% of gain sigma together. The amplifier runs at 16 uA so that it settles a full-scale step within 300 ns into these capacitors. The comparator's auto-zero switch is a T switch whose middle node is held at a replica of x's trip level while the switch is off, because the single switch's leakage at ff_hot spread the column gain by 0.08%. The mismatch budget and its decomposition are in `doc/mismatch.md`.
+The capacitors of the amplifier (Cin = 4 Cu, Cf = 1 Cu) and of the summing node (Ca = Cr = 2 Cu) are built from one unit, Cu, drawn as two 200 um2 cap_cmim in parallel (400 um2, about 600 fF). With the kit's 1%·um matching, Cin/Cf matches to 0.056% and Ca/Cr to 0.050%, 0.075% of gain sigma together. The amplifier runs at 16 uA, with its PMOS bias stack at 2 uA, so that it settles a full-scale step within 300 ns into these capacitors. Its output clamp (a sense device on out, a dead-zone sink and a shunt) holds out 0.8 to 1.0 V above its reset level in an over-exposed row. The comparator's auto-zero switch is a T switch whose middle node is held at a replica of x's trip level while the switch is off, because the single switch's leakage at ff_hot spread the column gain by 0.08%. The mismatch budget and its decomposition are in `doc/mismatch.md`.
 
 The column load is a cascoded NMOS sink whose cascode gate sits a poly-resistor drop (rppd, about 290 kOhm at the 1.375 uA reference) above the sink's gate, so its headroom no longer depends on vdda. The pixel's transfer gate has no diffusion of its own on the photodiode side, because a pinned photodiode forms that side. A kit junction there held charge that followed the floating diffusion's level and gave 0.3% image lag.
 
@@ -61,7 +61,7 @@ Every figure in the table comes from `signoff run signoff/column.toml` inside `b
 | First two dark rows after start-up | overexposure | 0.05 LSB | 0.003 to 0.08 | 1 LSB |
 | Core area | layout | 24.64 by 388.9 um, 9582 um2 | | |
 
-On the schematic the amplifier settles in 182 to 271 ns and the clamp swings back by 2.3 to 3.8%. The extracted core misses both, and the column line's movement misses at ss_hot. These three rows are open in `signoff/pending` with their best figures, and their attempts are recorded in `doc/attempts/`. The core's own configuration, `signoff run signoff/core.toml`, ends in SIGNOFF PASS with phase margins of 96.8 to 97.8 deg (high gain), 91.8 to 92.1 deg (low gain) and 89.1 to 94.7 deg (comparator auto-zero) on the extracted core.
+Three rows that the first drawn core missed now hold on it, and `doc/attempts/` records each attempt: the amplifier's settling (its bias stack now runs at 2 uA and recovers in half the time from the charge that a full-scale step couples into it), the clamp's swing-back (the sense diode is twice as wide, against the 23 fF that the drawn sense node carries), and the column line's movement after the amplifier samples it (the amplifier is now released after the comparator and the ramp's return). The core's own configuration, `signoff run signoff/core.toml`, ends in SIGNOFF PASS with phase margins of 96.8 to 97.8 deg (high gain), 91.8 to 92.1 deg (low gain) and 89.1 to 94.7 deg (comparator auto-zero) on the extracted core.
 
 Column power is taken from vdda, with the three bench references, and from vddl. The kit buffers on vddd that drive the phases are left out. The read noise is an estimate from `.noise`, because ngspice has no periodic noise analysis and its devices are silent in a transient. The column's noise is taken in the hold state and weighted by the CDS transfer over the 214 counts between the two crossings. To that are added the quantization of both counts and the ramp's own noise, which CDS does not cancel because the ramp is reset between its two ramps: two kT/C samples of the ramp's capacitance, taken from the integrated reset noise of a copy of the ramp on its column's load, and its sink's noise current integrated over the 32 counts to a dark crossing in each ramp. At ss_hot one operating point of the noise deck converged only through ngspice's transient fallback, and the bench prints how far out and the first stage sit from their reset-state levels there.
 
@@ -82,9 +82,9 @@ Each block's bench was run once outside CI at the crossings that the four signed
 | pixel | dark_shift_lsb | 0.0028739 | 0.008404 | 0.00051263 | 0.0091602 | 0.011151 |
 | pixel | charge_error_pct | 0.0051833 | 0.0067259 | 0.0066585 | 0.015648 | 0.008605 |
 | colload | colload_margin_mv | 167.28 | 114.77 | 178.14 | 81.421 | 184.79 |
-| colamp | gain_high | 3.9843 | 3.9777 | 3.9829 | 3.9792 | 3.9783 |
-| colamp | gain_low | 0.99594 | 0.99428 | 0.99559 | 0.99466 | 0.99445 |
-| colamp | settle_ns | 216.27 | 328.94 | 245.72 | 308.56 | 337.36 |
+| colamp | gain_high | 3.9844 | 3.9775 | 3.9834 | 3.979 | 3.9781 |
+| colamp | gain_low | 0.99599 | 0.99422 | 0.9957 | 0.9946 | 0.99439 |
+| colamp | settle_ns | 221.19 | 271.82 | 190.2 | 243.3 | 271.21 |
 | comparator | delay_ns | 26.163 | 24.316 | 22.9 | 26.532 | 25.478 |
 | ramp | slope_uv_per_count | 443.98 | 541.3 | 541.96 | 540.99 | 444.71 |
 | ramp | ramp_inl_uv | 6.6404 | 11.636 | 14.884 | 9.6021 | 9.242 |
@@ -92,11 +92,11 @@ Each block's bench was run once outside CI at the crossings that the four signed
 | levelshift | delay_rise_ns | 0.977 | 0.72295 | 0.43921 | 1.1267 | 0.53666 |
 | levelshift | delay_fall_ns | 1.0734 | 0.75926 | 0.45349 | 1.2225 | 0.55425 |
 | levelshift | ls_static_na | 0.0026494 | 3.6925 | 0.068021 | 0.063975 | 4.4525 |
-| stability | pm_high_deg | 97.811 | 96.841 | 98.05 | 96.735 | 97.171 |
-| stability | pm_low_deg | 92.006 | 91.873 | 91.839 | 91.931 | 91.978 |
-| stability | pm_cmp_az_deg | 89.091 | 94.561 | 94.377 | 90.939 | 94.814 |
+| stability | pm_high_deg | 97.557 | 96.463 | 97.674 | 96.397 | 96.814 |
+| stability | pm_low_deg | 91.719 | 91.48 | 91.461 | 91.567 | 91.606 |
+| stability | pm_cmp_az_deg | 89.087 | 94.561 | 94.383 | 90.935 | 94.816 |
 
-Every row holds at these crossings except the amplifier's settling on the extracted core, which reads 309 to 337 ns at the three fast or hot crossings against its 300 ns row (open, as at ff_hot). At ff with 3.6 V and -20 C, the column load keeps 178 mV of margin, and with bcs passives against ss transistors at 85 C 81 mV, its lowest (rppd's resistance is then lowest and the sink's saturation voltage highest). The ramp slope follows cap_cmim by ±10%.
+Every row holds at these crossings. The amplifier settles in 190 to 272 ns on the extracted core, with its slowest figures at the two fast and hot crossings. At ff with 3.6 V and -20 C, the column load keeps 178 mV of margin, and with bcs passives against ss transistors at 85 C 81 mV, its lowest (rppd's resistance is then lowest and the sink's saturation voltage highest). The ramp slope follows cap_cmim by ±10%.
 
 ## Usage
 

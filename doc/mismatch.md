@@ -8,10 +8,12 @@ The core (amplifier, Ca, Cr and comparator) is taken from its drawn layout, extr
 
 | Corner | Gain sigma over mean | Offset sigma | Run |
 |---|---|---|---|
-| tt | 0.072% | 0.061 LSB | `signoff sim signoff/column.toml fpn --corner tt` |
-| ss_cold | 0.080% | 0.075 LSB | `signoff sim signoff/column.toml fpn --corner ss_cold` |
-| ss_hot | 0.076% | 0.108 LSB | `signoff sim signoff/column.toml fpn --corner ss_hot` |
-| ff_hot | 0.073% | 0.068 LSB | `signoff sim signoff/column.toml fpn --corner ff_hot` |
+| tt | 0.080% | 0.096 LSB | `signoff run signoff/column.toml` |
+| ss_cold | 0.081% | 0.098 LSB | `signoff sim signoff/column.toml fpn --corner ss_cold --samples 30` |
+| ss_hot | 0.077% | 0.114 LSB | `signoff sim signoff/column.toml fpn --corner ss_hot --samples 30` |
+| ff_hot | 0.071% | 0.079 LSB | `signoff sim signoff/column.toml fpn --corner ff_hot --samples 30` |
+
+These are the final cells and phases: the amplifier's bias stack at 2 uA and the amplifier released after the comparator and the ramp's return. Before those two changes the same runs gave 0.072, 0.080, 0.076 and 0.073% of gain and 0.061, 0.075, 0.108 and 0.068 LSB of offset; the offset, which now also holds the amplifier's release step at the reset crossing, rose by a few hundredths of an LSB, within the 0.25 LSB budget.
 
 On the schematic, before the first-side switch XMaz was lengthened to 0.5u, the same runs with `--schematic` gave:
 
@@ -32,8 +34,8 @@ Local mismatch falls as A0 over the square root of the area. The PDK gives A0 = 
 |---|---|---|---|---|
 | Cin/Cf | 4 Cu and 1 Cu, Cu = two cap_cmim 6.67u by 30u | 1600 and 400 um2 | 0.025% and 0.050% | 0.056% of gain |
 | Ca/Cr | 2 Cu each | 800 um2 | 0.035% | 0.050% of gain |
-| colamp XMref, XMmirror | sg13_hv_nmos 4.4u by 1u | 4.4 um2 | 3.3 mV | 6% sigma of the core current, 0.009% of the amplifier's gain |
-| colamp XMpbias, XMp | sg13_hv_pmos | 4 and 64 um2 | 2.3 mV and 0.6 mV | about 1.5% of the core current |
+| colamp XMref, XMmirror | sg13_hv_nmos 4.4u by 1u and 8.8u by 1u | 4.4 and 8.8 um2 | 3.3 and 2.4 mV | about 5% sigma of the core current, 0.009% of the amplifier's gain |
+| colamp XMpbias, XMp | sg13_hv_pmos | 8 and 64 um2 | 1.6 mV and 0.6 mV | about 1% of the core current |
 | comparator XMaz_x | sg13_lv_nmos 0.3u by 0.13u | 0.04 um2 | 20 mV | leakage into x, which the T switch keeps under 1 pA |
 | colload XMbref, XMsink | sg13_hv_nmos | 64 and 256 um2 | 0.9 mV and 0.4 mV | about 2% of the load current, 0.02 to 0.03% of gain |
 
@@ -74,6 +76,7 @@ The decomposition found two transistor terms of the budget's size. The comparato
 | colamp XMref, XMmirror | w=2.2u l=0.5u | w=4.4u l=1u | core current sigma 12% to 6% |
 | colamp XMp, XMpc | w=9u | w=16u | 16 uA, settling after the 400 um2 units |
 | colamp XMin | w=20u ng=4 | w=36u ng=6 | same current density, so the virtual ground and the clamp stay where they were |
+| colamp XMmirror, XMpbias, XMpcas | w=4.4u, 1u, 2u | w=8.8u, 2u, 4u | bias stack at 2 uA, for the settling (doc/attempts/colamp-settling.md); larger mirror areas |
 | comparator XMaz | w=0.3u l=0.13u, first to x | w=0.3u l=0.5u, first to mid | first half of the T switch, opens last |
 | comparator XMaz_x | | w=0.3u l=0.13u, mid to x | x half of the T switch |
 | comparator XMtie | | w=0.3u l=0.13u, mid to pbias | holds mid near x's trip level while az is off |
