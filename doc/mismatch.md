@@ -24,7 +24,7 @@ On the schematic, before the first-side switch XMaz was lengthened to 0.5u, the 
 | ss_hot | 0.089% | 0.113 LSB |
 | ff_hot | 0.088% | 0.063 LSB |
 
-A sigma from 30 samples scatters by about 13% (one sigma), and its 95% interval runs from 0.80 to 1.34 times the value. `make mismatch` therefore runs 300 samples at ss_cold, the corner that read highest on the schematic, and writes `doc/mismatch-300.txt`. On the extracted core it gave a gain sigma over mean of 0.077% (95% interval 0.071 to 0.083%) and an offset sigma of 0.084 LSB (0.078 to 0.091 LSB), with no failed run and no sample outside 2 LSB of offset or 1% of gain, so the 0.10% and 0.25 LSB budgets hold at that corner. The run took about 75 minutes on five cores shared with other jobs.
+A sigma from 30 samples scatters by about 13% (one sigma), and its 95% interval runs from 0.80 to 1.34 times the value. `make mismatch` therefore runs 300 samples at ss_cold, the corner that read highest on the schematic, and writes `doc/mismatch-300.txt`. On the extracted core it gave a gain sigma over mean of 0.078% (95% interval 0.072 to 0.084%) and an offset sigma of 0.103 LSB (0.096 to 0.112 LSB) on the final cells, with no failed run and no sample outside 2 LSB of offset or 1% of gain, so the 0.10% and 0.25 LSB budgets hold at that corner. The run took about 60 minutes on five cores shared with other jobs. Over those samples the reset crossing spreads with a sigma of 3.5 counts, from 17 to 37 counts, all inside the 64-count reset ramp, as it did with a sigma of 2 to 3.7 counts in the 30-sample runs of the earlier design; CDS cancels it, and the reset_window row (32 ± 8 counts) judges the nominal column only.
 
 ## Matched areas
 
