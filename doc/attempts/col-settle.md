@@ -20,3 +20,5 @@ Runs of the ss_hot conversion deck with the column's currents and inner nodes sa
 The ramp's return steps x by about 8 mV and kicks the line by about 0.7 mV, and with the amplifier in reset the line comes back with a time constant near 100 ns at ss_hot, so 80 or 112 ns between the return and the release (3a, 3b) left the line sampled during its recovery. Attempt 3c takes 25 counts from the settling phase, which the amplifier no longer needs once the fall and the return precede its release, and gives them to the time between the return and the release: the amplifier samples the line 212 ns after the return and 147 counts after rst falls (117 before), and 40 ns later the reset ramp begins. The reset count drops by about 1.7 counts, because the amplifier's release step now reaches the comparator after its auto-zero: 26.2 to 33.3 counts over the corners against 24 to 40.
 
 After the amplifier's bias stack went to 2 uA (doc/attempts/colamp-settling.md, attempt 4), `signoff run signoff/column.toml` reads 0.005 to 0.10 LSB, 0.10 at ss_hot.
+
+Attempt 3c releases the comparator 25 counts earlier in the row. In a low-gain row after a high-gain row, the gain switches move three Cin units' bottom plates by the column line's level at the row's start, the amplifier in reset slews out down by about 0.5 V, and the comparator's auto-zero loop settles x from that step with a time constant near 100 ns at ss_hot. The reset crossing of such a row now comes at 39 to 44 counts (gain_ratio bench), against 34 to 36 before; it stays inside the 64-count reset ramp and CDS cancels it.
