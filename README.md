@@ -128,4 +128,4 @@ make test
 | `scripts/` | Tcl measurement of row codes, INL, CDS and ramp noise, the mismatch split and report, and the range crossings |
 | `tests/` | tcltest tests of the measurements, the layout rule tests, the logic's testbench and the planted faults |
 | `signoff/` | configurations, the specification's locked limits and the pending list |
-| `doc/` | the design review's table, the mismatch record, the notes on design failures and the attempts on open rows |
+| `doc/` | the design review's table, the mismatch record, the notes on design failures and the attempts on rows that missed |
