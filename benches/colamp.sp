@@ -33,8 +33,8 @@ Rcol_low col_low_src col_low 1k
 Vramp ramp_src 0 1.5
 Rramp ramp_src ramp 1k
 
-Xhigh col_high ramp az az_b gain_on gain_off az_cmp az_cmp_b ibias_high ibias_cmp_high cmp_high vdda_high vddl 0 core
-Xlow col_low ramp az az_b gain_off gain_on az_cmp az_cmp_b ibias_low ibias_cmp_low cmp_low vdda_low vddl 0 core
+Xhigh col_high ramp az az_b gain_on gain_off az_cmp az_cmp_b ibias_high pbias_high pbias_high ibias_cmp_high ibias_cmp_high cmp_high vdda_high vddl 0 core
+Xlow col_low ramp az az_b gain_off gain_on az_cmp az_cmp_b ibias_low pbias_low pbias_low ibias_cmp_low ibias_cmp_low cmp_low vdda_low vddl 0 core
 
 .control
 save col_high col_low xhigh.out xlow.out vamp_high#branch vdda_high

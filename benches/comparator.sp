@@ -26,7 +26,7 @@ Raz_b az_b_src az_b 100
 Vramp ramp_src 0 pwl(0 1.5 320n 1.5 321n 1.5156 340n 1.5156 520n 1.4936)
 Rramp ramp_src ramp 1k
 
-Xdut col ramp az_amp az_amp_b gain gain_b az az_b ibias_amp ibias cmp vdda vddl 0 core
+Xdut col ramp az_amp az_amp_b gain gain_b az az_b ibias_amp pbias_amp pbias_amp ibias ibias cmp vdda vddl 0 core
 
 * logic buffer input and wire
 Cload cmp 0 8f

@@ -22,7 +22,7 @@ Vramp ramp_src 0 1.5
 Vtrip trip 0 0.6
 
 * amplifier, high gain, g held
-Xg_high col1 ramp1 off_a on_a on_a off_a off_l on_l ib1 ibc1 cmp1 vdda vddl 0 core
+Xg_high col1 ramp1 off_a on_a on_a off_a off_l on_l ib1 pb1 pb1 ibc1 ibc1 cmp1 vdda vddl 0 core
 Rcol1 col_src col1 1k
 Rramp1 ramp_src ramp1 1k
 Iamp1 vdda ib1 1u
@@ -33,7 +33,7 @@ Vtest1 test1 0 dc 0 ac 1
 Cac1 test1 xg_high.xamp.g {big_c}
 
 * amplifier, high gain, out held
-Xo_high col2 ramp2 off_a on_a on_a off_a off_l on_l ib2 ibc2 cmp2 vdda vddl 0 core
+Xo_high col2 ramp2 off_a on_a on_a off_a off_l on_l ib2 pb2 pb2 ibc2 ibc2 cmp2 vdda vddl 0 core
 Rcol2 col_src col2 1k
 Rramp2 ramp_src ramp2 1k
 Iamp2 vdda ib2 1u
@@ -44,7 +44,7 @@ Vtest2 test2 0 dc 0 ac 1
 Cac2 test2 xo_high.out {big_c}
 
 * amplifier, low gain, g held
-Xg_low col3 ramp3 off_a on_a off_a on_a off_l on_l ib3 ibc3 cmp3 vdda vddl 0 core
+Xg_low col3 ramp3 off_a on_a off_a on_a off_l on_l ib3 pb3 pb3 ibc3 ibc3 cmp3 vdda vddl 0 core
 Rcol3 col_src col3 1k
 Rramp3 ramp_src ramp3 1k
 Iamp3 vdda ib3 1u
@@ -55,7 +55,7 @@ Vtest3 test3 0 dc 0 ac 1
 Cac3 test3 xg_low.xamp.g {big_c}
 
 * amplifier, low gain, out held
-Xo_low col4 ramp4 off_a on_a off_a on_a off_l on_l ib4 ibc4 cmp4 vdda vddl 0 core
+Xo_low col4 ramp4 off_a on_a off_a on_a off_l on_l ib4 pb4 pb4 ibc4 ibc4 cmp4 vdda vddl 0 core
 Rcol4 col_src col4 1k
 Rramp4 ramp_src ramp4 1k
 Iamp4 vdda ib4 1u
@@ -66,7 +66,7 @@ Vtest4 test4 0 dc 0 ac 1
 Cac4 test4 xo_low.out {big_c}
 
 * comparator auto-zero, x held, both blocks in reset
-Xx_cmp col5 ramp5 on_a off_a on_a off_a on_l off_l ib5 ibc5 cmp5 vdda vddl 0 core
+Xx_cmp col5 ramp5 on_a off_a on_a off_a on_l off_l ib5 pb5 pb5 ibc5 ibc5 cmp5 vdda vddl 0 core
 Rcol5 col_src col5 1k
 Rramp5 ramp_src ramp5 1k
 Iamp5 vdda ib5 1u
@@ -75,7 +75,7 @@ Vtest5 test5 0 dc 0 ac 1
 Cac5 test5 xx_cmp.x {big_c}
 
 * comparator auto-zero, first stage output held
-Xf_cmp col6 ramp6 on_a off_a on_a off_a on_l off_l ib6 ibc6 cmp6 vdda vddl 0 core
+Xf_cmp col6 ramp6 on_a off_a on_a off_a on_l off_l ib6 pb6 pb6 ibc6 ibc6 cmp6 vdda vddl 0 core
 Rcol6 col_src col6 1k
 Rramp6 ramp_src ramp6 1k
 Iamp6 vdda ib6 1u

@@ -1,5 +1,5 @@
 * Column amplifier
-.subckt colamp col out az az_b gain gain_b ibias vdda vss
+.subckt colamp col out az az_b gain gain_b ibias pbias pbias_f vdda vss
 
 * bias reference
 XMref ibias ibias vss vss sg13_hv_nmos w=4.4u l=1u $ 1 uA; 4.4 um2 with XMmirror's 8.8 holds the core current to about 5 % sigma, and ibias stays near the virtual ground for the clamp
@@ -12,7 +12,7 @@ XMncas ncas ncas vss vss sg13_hv_nmos w=0.5u l=6u $ long diode in strong inversi
 * cascoded core
 XMin n1 g vss vss sg13_hv_nmos w=36u l=0.5u ng=6 $ the 9 uA design's current density at 16 uA, so the virtual ground and the clamp stay put; 18 um2 of gate costs about 2 % of the feedback factor
 XMnc out ncas n1 vss sg13_hv_nmos w=10u l=0.5u ng=2 $ holds the input device's drain near 0.25 V
-XMp p1 pbias vdda vdda sg13_hv_pmos w=16u l=4u ng=2 $ 8 times the bias diode, 16 uA, settles a full-scale step in 241 ns at ss_hot
+XMp p1 pbias_f vdda vdda sg13_hv_pmos w=16u l=4u ng=2 $ 8 times the bias diode, 16 uA, settles a full-scale step in 241 ns at ss_hot
 XMpc out pcas p1 vdda sg13_hv_pmos w=16u l=1u ng=2 $ scaled with XMp
 
 * input and feedback capacitors

@@ -5,7 +5,7 @@
 * signal path
 Xpixel vdda pd tx rst sel col vss pixel mm=mm_pixel
 Xload col ibias_load vdda vss colload
-Xcore col ramp az_amp az_amp_b gain gain_b az_cmp az_cmp_b ibias_amp ibias_cmp cmp_raw vdda vddl vss core
+Xcore col ramp az_amp az_amp_b gain gain_b az_cmp az_cmp_b ibias_amp pbias_amp pbias_amp ibias_cmp ibias_cmp cmp_raw vdda vddl vss core
 Xramp iramp vramp0 ramp_rst ramp_rst_b ramp vdd_ramp vss ramp mm=mm_ramp
 
 * phase buffers on the logic supply

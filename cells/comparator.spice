@@ -1,5 +1,5 @@
 * Auto-zeroed comparator
-.subckt comparator x az az_b ibias out vddl vss
+.subckt comparator x az az_b ibias ibias_f out vddl vss
 
 * bias reference
 XMref ibias ibias vss vss sg13_lv_nmos w=0.5u l=1u $ 1 uA reference
@@ -10,7 +10,7 @@ XMndiode nbias nbias vss vss sg13_lv_nmos w=0.5u l=1u $ same density as XMref
 
 * first stage
 XMin1 first x vddl vddl sg13_lv_pmos w=2u l=0.5u $ W/L of 4 puts x at 0.45 to 0.66 of vddl
-XMsink1 first ibias vss vss sg13_lv_nmos w=2u l=1u $ 4 uA
+XMsink1 first ibias_f vss vss sg13_lv_nmos w=2u l=1u $ 4 uA
 
 * auto-zero switch
 * The NMOS half is a T switch. A single off NMOS leaked about 0.3 nA from x
