@@ -4,14 +4,14 @@
 
 module column_cosim (
     input  logic [3:0]  in,
-    output logic [20:0] out
+    output logic [22:0] out
 );
 
     // d_cosim takes the first node of each list as the top bit:
     // in  = [rst_n start gain_hi cmp]
-    // out = [px_rst px_tx az_amp az_cmp ramp_rst gain valid over under code11 .. code0]
+    // out = [px_rst px_flush px_tx az_amp az_cmp ramp_rst gain bias_bypass valid over under code11 .. code0]
     logic        clk = 1'b0;
-    logic        px_rst, px_tx, az_amp, az_cmp, ramp_rst, gain, valid, over, under;
+    logic        px_rst, px_flush, px_tx, az_amp, az_cmp, ramp_rst, gain, bias_bypass, valid, over, under;
     logic [11:0] code;
 
     // 250 MHz counter clock, kept out of the analog solver
@@ -24,18 +24,20 @@ module column_cosim (
         .gain_hi  (in[1]),
         .cmp      (in[0]),
         .px_rst   (px_rst),
+        .px_flush (px_flush),
         .px_tx    (px_tx),
         .az_amp   (az_amp),
         .az_cmp   (az_cmp),
         .ramp_rst (ramp_rst),
         .gain     (gain),
+        .bias_bypass (bias_bypass),
         .code     (code),
         .valid    (valid),
         .over     (over),
         .under    (under)
     );
 
-    assign out = {px_rst, px_tx, az_amp, az_cmp, ramp_rst, gain, valid, over, under, code};
+    assign out = {px_rst, px_flush, px_tx, az_amp, az_cmp, ramp_rst, gain, bias_bypass, valid, over, under, code};
 
     // Report the reset count, which the code alone does not show
     always @(posedge px_tx)

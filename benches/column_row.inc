@@ -34,12 +34,12 @@ Xshutter_tx tx_request px_tx_d shutter_tx vddd 0 sg13g2_or2_1
 Vrst_n rst_n_a 0 pwl(0 0 20n 0 20.3n {vddl})
 Alogic_in [rst_n_a start_a gain_hi_a cmp] [rst_n_d start_d gain_hi_dig cmp_dig] logic_in
 .model logic_in adc_bridge in_low={0.4*vddl} in_high={0.6*vddl} rise_delay=0.2n fall_delay=0.2n
-Alogic [rst_n_d start_d gain_hi_dig cmp_dig] [px_rst_dig px_tx_dig az_amp_dig az_cmp_dig ramp_rst_dig gain_dig
-+ valid_dig over_dig under_dig c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0] logic
+Alogic [rst_n_d start_d gain_hi_dig cmp_dig] [px_rst_dig px_flush_dig px_tx_dig az_amp_dig az_cmp_dig ramp_rst_dig gain_dig
++ bias_bypass_dig valid_dig over_dig under_dig c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0] logic
 .model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/column_cosim.vvp"] delay=1n
-Alogic_out [px_rst_dig px_tx_dig az_amp_dig az_cmp_dig ramp_rst_dig gain_dig valid_dig over_dig under_dig
-+ c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0] [px_rst_d px_tx_d az_amp_d az_cmp_d ramp_rst_d gain_d
-+ valid over under code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0] logic_out
+Alogic_out [px_rst_dig px_flush_dig px_tx_dig az_amp_dig az_cmp_dig ramp_rst_dig gain_dig bias_bypass_dig valid_dig over_dig
++ under_dig c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0] [px_rst_d px_flush_d px_tx_d az_amp_d az_cmp_d ramp_rst_d gain_d
++ bias_bypass_d valid over under code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vddl} t_rise=0.3n t_fall=0.3n
 
 * loads of the phase inputs
@@ -47,6 +47,8 @@ Cphase_az_amp az_amp_d 0 2f
 Cphase_az_cmp az_cmp_d 0 2f
 Cphase_ramp_rst ramp_rst_d 0 2f
 Cphase_gain gain_d 0 2f
+Cphase_flush px_flush_d 0 2f
+Cphase_bypass bias_bypass_d 0 2f
 
 * row driver into a 2048-pixel row line
 Xrow_rst rst_request rst vddd vrow row_driver

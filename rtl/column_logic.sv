@@ -9,18 +9,22 @@ module column_logic #(
     input  logic        gain_hi,
     input  logic        cmp,
     output logic        px_rst,
+    output logic        px_flush,
     output logic        px_tx,
     output logic        az_amp,
     output logic        az_cmp,
     output logic        ramp_rst,
     output logic        gain,
+    output logic        bias_bypass,
     output logic [11:0] code,
     output logic        valid,
     output logic        over,
     output logic        under
 );
 
-    // Phase lengths in clock counts. rst feeds through to fd, so the pixel
+    // Phase lengths in clock counts. The pixel reset starts with its drain
+    // pulled low for FLUSH_COUNTS, so that fd resets from the same level
+    // whatever the previous row left. rst feeds through to fd, so the pixel
     // reset is short (100 ns settles fd) and the line settles for 200 ns with
     // the amplifier in reset. The ramp then falls while the comparator is in
     // auto-zero. The comparator is released first and the ramp returns 8 ns
@@ -29,6 +33,7 @@ module column_logic #(
     // steps them, so the line has 212 ns to settle from both before the
     // amplifier samples it, 40 ns before the reset ramp. The code is out in
     // 5 counts.
+    localparam int GAIN_SETTLE_COUNTS = 75;
     localparam int RESET_COUNTS       = 25;
     localparam int SETTLE_COUNTS      = 50;
     localparam int RELEASE_COUNTS     = 65;
@@ -40,6 +45,7 @@ module column_logic #(
     // Release and transfer timing within their phases: the comparator is
     // released as the release phase starts, the ramp returns 2 counts and
     // the amplifier is released 55 counts into it.
+    localparam int FLUSH_COUNTS   = 10;
     localparam int RAMP_RETURN    = 2;
     localparam int AZ_AMP_RELEASE = 55;
     localparam int TX_START       = 10;
@@ -47,6 +53,7 @@ module column_logic #(
 
     typedef enum logic [3:0] {
         IDLE,
+        GAIN_SETTLE,
         RESET,
         SETTLE,
         AZ_FALL,
@@ -69,6 +76,7 @@ module column_logic #(
 
     function automatic logic [10:0] last_count(phase_t p);
         case (p)
+            GAIN_SETTLE: return 11'(GAIN_SETTLE_COUNTS - 1);
             RESET:       return 11'(RESET_COUNTS - 1);
             SETTLE:      return 11'(SETTLE_COUNTS - 1);
             AZ_FALL:     return 11'(FALL_COUNTS - 1);
@@ -83,6 +91,7 @@ module column_logic #(
 
     function automatic phase_t following(phase_t p);
         case (p)
+            GAIN_SETTLE: return RESET;
             RESET:       return SETTLE;
             SETTLE:      return AZ_FALL;
             AZ_FALL:     return RELEASE;
@@ -100,7 +109,9 @@ module column_logic #(
         count_next = count + 11'd1;
         if (phase == IDLE) begin
             count_next = '0;
-            if (start)
+            if (start && gain_hi != gain)
+                phase_next = GAIN_SETTLE;
+            else if (start)
                 phase_next = RESET;
         end else if (count == last_count(phase)) begin
             phase_next = following(phase);
@@ -120,12 +131,13 @@ module column_logic #(
 
     // Register the phase outputs from the next phase and count, so that they
     // change on the same edge as the phase and never glitch.
-    assign held_next = phase_next == IDLE || phase_next == RESET || phase_next == SETTLE
-                       || phase_next == AZ_FALL;
+    assign held_next = phase_next == IDLE || phase_next == GAIN_SETTLE || phase_next == RESET
+                       || phase_next == SETTLE || phase_next == AZ_FALL;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             px_rst   <= 1'b0;
+            px_flush <= 1'b0;
             px_tx    <= 1'b0;
             az_amp   <= 1'b1;
             az_cmp   <= 1'b1;
@@ -133,6 +145,7 @@ module column_logic #(
             valid    <= 1'b0;
         end else begin
             px_rst   <= phase_next == RESET;
+            px_flush <= phase_next == RESET && count_next < 11'(FLUSH_COUNTS);
             px_tx    <= phase_next == TRANSFER && count_next >= 11'(TX_START)
                         && count_next < 11'(TX_START + TX_COUNTS);
             az_amp   <= held_next || (phase_next == RELEASE && count_next < 11'(AZ_AMP_RELEASE));
@@ -187,12 +200,23 @@ module column_logic #(
         end
     end
 
-    // Latch the gain range at start
+    // Latch the gain range at start. A row whose range differs from the
+    // switches' present one begins with GAIN_SETTLE, because the switches'
+    // step drives the comparator's auto-zero loop, which needs about 75
+    // counts at ss_hot. Reset leaves the high range, which most frames use.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
-            gain <= 1'b0;
+            gain <= 1'b1;
         else if (phase == IDLE && start)
             gain <= gain_hi;
+    end
+
+    // Bypass the bias filters from reset to the first start
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            bias_bypass <= 1'b1;
+        else if (phase == IDLE && start)
+            bias_bypass <= 1'b0;
     end
 
     // Hold the result from the end of the signal ramp to the next one

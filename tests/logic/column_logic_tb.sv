@@ -6,18 +6,20 @@ module column_logic_tb;
 
     localparam int FALL_COUNTS = 42;
     localparam int NEVER       = -1;
+    localparam int GAIN_SETTLE = 75;
+    localparam int FLUSH       = 10;
 
     logic        clk = 1'b0;
     logic        rst_n;
     logic        start;
     logic        gain_hi;
     logic        cmp;
-    logic        px_rst, px_tx, az_amp, az_cmp, ramp_rst, gain, valid, over, under;
+    logic        px_rst, px_flush, px_tx, az_amp, az_cmp, ramp_rst, gain, bias_bypass, valid, over, under;
     logic [11:0] code;
 
     column_logic #(.FALL_COUNTS(FALL_COUNTS)) dut (
         .clk, .rst_n, .start, .gain_hi, .cmp,
-        .px_rst, .px_tx, .az_amp, .az_cmp, .ramp_rst, .gain,
+        .px_rst, .px_flush, .px_tx, .az_amp, .az_cmp, .ramp_rst, .gain, .bias_bypass,
         .code, .valid, .over, .under
     );
 
@@ -46,6 +48,7 @@ module column_logic_tb;
     int  ramp_index    = 0;
     int  ramp_number   = 0;
     int  target;
+    int  row_ramp;
     bit  ramp_running  = 0;
     bit  checking      = 0;
 
@@ -62,11 +65,12 @@ module column_logic_tb;
             ramp_index++;
 
         // Ramp 1 falls in auto-zero, 2 is the reset ramp and 3 the signal ramp
-        target = ramp_number == 2 ? reset_target : signal_target;
-        if (ramp_running && ramp_number >= 2) begin
+        row_ramp = (ramp_number - 1) % 3 + 1;
+        target = row_ramp == 2 ? reset_target : signal_target;
+        if (ramp_running && row_ramp >= 2) begin
             if (target != NEVER && ramp_index >= target)
                 cmp <= #1 1'b0;
-        end else if (!(ramp_number == 1 && !az_cmp && reset_target == 0)) begin
+        end else if (!(row_ramp == 1 && !az_cmp && reset_target == 0)) begin
             cmp <= #1 1'b1;
         end
     end
@@ -79,7 +83,8 @@ module column_logic_tb;
     // Count unknown outputs at every clock once reset has been applied.
     // Icarus miscounts $countones over a concatenation of $isunknown results, so sum them.
     function automatic int unknown_outputs();
-        return int'($isunknown(px_rst)) + int'($isunknown(px_tx)) + int'($isunknown(az_amp))
+        return int'($isunknown(px_rst)) + int'($isunknown(px_flush)) + int'($isunknown(px_tx))
+             + int'($isunknown(bias_bypass)) + int'($isunknown(az_amp))
              + int'($isunknown(az_cmp)) + int'($isunknown(ramp_rst)) + int'($isunknown(gain))
              + int'($isunknown(valid)) + int'($isunknown(over)) + int'($isunknown(under))
              + int'($isunknown(code));
@@ -90,18 +95,27 @@ module column_logic_tb;
             reset_unknowns += unknown_outputs();
 
     // Record the clock count of every phase edge in a row
-    int px_rst_rise, px_rst_fall, az_amp_fall, az_cmp_fall, px_tx_rise, px_tx_fall;
+    int px_rst_rise, px_rst_fall, px_flush_rise, px_flush_fall, az_amp_fall, az_cmp_fall, px_tx_rise, px_tx_fall;
+    int az_amp_rise, az_cmp_rise;
     int valid_rise, valid_fall;
+    logic gain_at_reset;
     int ramp_fall[3];
     int ramp_rise[3];
     int ramp_falls, ramp_rises;
     bit code_moved_while_valid;
-    logic px_rst_last, px_tx_last, az_amp_last, az_cmp_last, ramp_rst_last, valid_last;
+    logic px_rst_last, px_flush_last, px_tx_last, az_amp_last, az_cmp_last, ramp_rst_last, valid_last;
     logic [11:0] code_last;
 
     always @(negedge clk) begin
-        if (px_rst && !px_rst_last) px_rst_rise = cycle;
+        if (px_rst && !px_rst_last) begin
+            px_rst_rise   = cycle;
+            gain_at_reset = gain;
+        end
         if (!px_rst && px_rst_last) px_rst_fall = cycle;
+        if (px_flush && !px_flush_last) px_flush_rise = cycle;
+        if (!px_flush && px_flush_last) px_flush_fall = cycle;
+        if (az_amp && !az_amp_last) az_amp_rise = cycle;
+        if (az_cmp && !az_cmp_last) az_cmp_rise = cycle;
         if (!az_amp && az_amp_last) az_amp_fall = cycle;
         if (!az_cmp && az_cmp_last) az_cmp_fall = cycle;
         if (px_tx && !px_tx_last) px_tx_rise = cycle;
@@ -117,14 +131,16 @@ module column_logic_tb;
             ramp_rises++;
         end
         if (valid && valid_last && code !== code_last) code_moved_while_valid = 1;
-        {px_rst_last, px_tx_last, az_amp_last, az_cmp_last, ramp_rst_last, valid_last} =
-            {px_rst, px_tx, az_amp, az_cmp, ramp_rst, valid};
+        {px_rst_last, px_flush_last, px_tx_last, az_amp_last, az_cmp_last, ramp_rst_last, valid_last} =
+            {px_rst, px_flush, px_tx, az_amp, az_cmp, ramp_rst, valid};
         code_last = code;
     end
 
-    // Run one row and wait for it to end
+    // Run one row and wait for it to end. A row whose range differs from the
+    // latched one begins with the gain settling phase.
     task automatic run_row(input int reset_at, input int signal_at, input bit gain_at_start);
         int start_cycle;
+        int settle;
 
         reset_target  = reset_at;
         signal_target = signal_at;
@@ -134,6 +150,10 @@ module column_logic_tb;
         code_moved_while_valid = 0;
         px_rst_rise = -1;
         px_rst_fall = -1;
+        px_flush_rise = -1;
+        px_flush_fall = -1;
+        az_amp_rise = -1;
+        az_cmp_rise = -1;
         az_amp_fall = -1;
         az_cmp_fall = -1;
         px_tx_rise  = -1;
@@ -142,6 +162,7 @@ module column_logic_tb;
         valid_fall  = -1;
 
         @(negedge clk);
+        settle  = gain_at_start != gain ? GAIN_SETTLE : 0;
         gain_hi = gain_at_start;
         start   = 1'b1;
         start_cycle = cycle;
@@ -151,11 +172,17 @@ module column_logic_tb;
 
         wait (valid_fall != -1);
         @(negedge clk);
-        check(px_rst_rise == start_cycle + 1, "RESET begins one clock after start");
+        check(px_rst_rise == start_cycle + 1 + settle,
+              $sformatf("RESET begins %0d clocks after start", 1 + settle));
+        check(gain_at_reset == gain_at_start, "gain switched before the pixel reset");
+        check(az_amp_rise == valid_fall && az_cmp_rise == valid_fall,
+              "amplifier and comparator held in auto-zero from start to their release");
     endtask
 
     task automatic check_phases();
         check(px_rst_fall - px_rst_rise == 25, "px_rst high 25 counts");
+        check(px_flush_rise == px_rst_rise, "px_flush rises with px_rst");
+        check(px_flush_fall - px_flush_rise == FLUSH, "px_flush high 10 counts");
         check(ramp_fall[0] - px_rst_fall == 50, "ramp released 50 counts after px_rst falls");
         check(az_cmp_fall - ramp_fall[0] == FALL_COUNTS, "az_cmp released after the auto-zero fall");
         check(az_cmp_fall - px_rst_fall == 50 + FALL_COUNTS, "px_rst falls 50 counts plus the fall before az_cmp");
@@ -170,15 +197,15 @@ module column_logic_tb;
         check(valid_rise == ramp_rise[2], "valid rises as the signal ramp ends");
         check(valid_fall - valid_rise == 5, "valid high 5 counts");
         check(!code_moved_while_valid, "code held while valid");
-        check(az_amp && az_cmp && ramp_rst && !px_rst && !px_tx, "idle levels after the row");
+        check(az_amp && az_cmp && ramp_rst && !px_rst && !px_flush && !px_tx, "idle levels after the row");
     endtask
 
     task automatic conversion(input string name, input int reset_at, input int signal_at,
                               input int expected_code, input bit expected_over, input bit expected_under,
-                              input bit check_code);
+                              input bit check_code, input bit range = 1'b1);
         int failed_before = failed;
 
-        run_row(reset_at, signal_at, 1'b1);
+        run_row(reset_at, signal_at, range);
         check_phases();
         if (check_code)
             check($signed(code) == expected_code,
@@ -187,6 +214,31 @@ module column_logic_tb;
         check(under == expected_under, $sformatf("%s: under %0b, expected %0b", name, under, expected_under));
         $display("%-34s code %5d over %0b under %0b  %s", name, $signed(code), over, under,
                  failed == failed_before ? "pass" : "FAIL");
+    endtask
+
+    // Hold start high over two rows and check that the second follows the first at once
+    task automatic back_to_back();
+        int first_valid, second_valid;
+        logic [11:0] first_code;
+
+        reset_target  = 30;
+        signal_target = 430;
+        ramp_number   = 0;
+        @(negedge clk);
+        gain_hi = 1'b1;
+        start   = 1'b1;
+        @(posedge valid);
+        first_valid = cycle;
+        first_code  = code;
+        @(posedge valid);
+        second_valid = cycle;
+        @(negedge clk);
+        start = 1'b0;
+        check(second_valid - first_valid == 1490, "second row starts one clock after the first ends");
+        check($signed(first_code) == 400 && $signed(code) == 400,
+              $sformatf("back-to-back codes %0d and %0d, expected 400", $signed(first_code), $signed(code)));
+        wait (!valid);
+        repeat (2) @(negedge clk);
     endtask
 
     initial begin
@@ -199,8 +251,8 @@ module column_logic_tb;
         #1;
         checking = 1;
         reset_unknowns += unknown_outputs();
-        check(az_amp && az_cmp && ramp_rst && !px_rst && !px_tx && !valid && code == 0,
-              "idle levels in reset");
+        check(az_amp && az_cmp && ramp_rst && !px_rst && !px_flush && !px_tx && !valid && code == 0
+              && gain && bias_bypass, "idle levels in reset");
         repeat (3) @(negedge clk);
         start   = 1'b0;
         gain_hi = 1'b0;
@@ -210,8 +262,11 @@ module column_logic_tb;
         repeat (4) @(negedge clk);
         $display("  unknown outputs so far: %0d", reset_unknowns);
 
-        // Crossings at known counts, both signs of the result
+        // Crossings at known counts, both signs of the result. The first row
+        // after reset is in the high range, which reset leaves, so it has no
+        // gain settling phase.
         conversion("mid scale", 30, 530, 500, 0, 0, 1);
+        check(!bias_bypass, "bias filter bypass open after the first start");
         conversion("negative code", 40, 25, -15, 0, 0, 1);
         conversion("dark", 30, 30, 0, 0, 0, 1);
         conversion("near full scale", 30, 1080, 1050, 0, 0, 1);
@@ -230,6 +285,18 @@ module column_logic_tb;
         run_row(30, 100, 1'b0);
         check(gain == 1'b0, "gain low latched");
 
+        // Range changes in both directions, each followed by a row in the same range
+        $display("gain change");
+        conversion("high after low", 33, 533, 500, 0, 0, 1, 1'b1);
+        conversion("high after high", 33, 533, 500, 0, 0, 1, 1'b1);
+        conversion("low after high", 35, 235, 200, 0, 0, 1, 1'b0);
+        conversion("low after low", 35, 235, 200, 0, 0, 1, 1'b0);
+        conversion("high again", 30, 30, 0, 0, 0, 1, 1'b1);
+
+        // Back-to-back starts: start held high runs one row after another
+        $display("back-to-back starts");
+        back_to_back();
+
         // Reset in the middle of a signal ramp
         $display("reset during a row");
         reset_target  = 30;
@@ -242,11 +309,16 @@ module column_logic_tb;
         repeat (600) @(negedge clk);
         rst_n = 1'b0;
         #1;
-        check(az_amp && az_cmp && ramp_rst && !px_rst && !px_tx && !valid && code == 0
-              && !over && !under && !gain, "idle levels after reset in a row");
+        check(az_amp && az_cmp && ramp_rst && !px_rst && !px_flush && !px_tx && !valid && code == 0
+              && !over && !under && gain && bias_bypass, "idle levels after reset in a row");
         @(negedge clk);
         rst_n = 1'b1;
         repeat (4) @(negedge clk);
+
+        // First row after reset in the low range, which differs from the reset range
+        $display("first row after reset");
+        conversion("low range first", 30, 330, 300, 0, 0, 1, 1'b0);
+        check(!bias_bypass, "bias filter bypass open after the first start");
 
         $display("rtl_failures = %0d", rtl_failures);
         $display("reset_unknowns = %0d", reset_unknowns);
