@@ -17,7 +17,7 @@ Rtx tx_drive tx 2k
 Ctx tx 0 2p
 Xpd pd 0 photodiode
 Xpixel vdda_pixel pd tx rst sel col_pixel 0 pixel
-Xload_pixel col_pixel ib_pixel vdda_pixel 0 colload
+Xload_pixel col_pixel ib_pixel vdda_pixel 0 vdda_pixel 0 colload
 Iref_pixel vdda_pixel ib_pixel PWL(0 0 2n {iref})
 Rref_pixel vdda_pixel ib_pixel 1G
 Ccol_pixel col_pixel 0 2p
@@ -30,7 +30,7 @@ Iref vdda ibias PWL(0 0 2n {iref})
 Rref vdda ibias 1G
 Vcol col_src 0 PWL(0 0.1 400n 0.1 3400n 1.6)
 Rcol col_src col 100
-Xload col ibias vdda 0 colload
+Xload col ibias vdda 0 vdda 0 colload
 
 .control
 save v(col_pixel) v(col) v(xload.mid) i(vcol) i(vdda) @n.xload.xmsink.nsg13_hv_nmos[vdss] @n.xload.xmcas.nsg13_hv_nmos[vdss]

@@ -7,9 +7,16 @@
 .include references.inc
 
 * column and its 1536-row column line
-Xcol vdda vddl vddd vdd_ramp 0 pd tx rst sel ibias_load ibias_amp ibias_cmp iramp vramp0
-+ az_amp_d az_cmp_d ramp_rst_d gain_d cmp col ramp column mm_pixel={mm_pixel} mm_ramp={mm_ramp}
+Xcol vdda vddl vddd 0 pd tx rst sel ibias_load ibias_amp ibias_cmp
++ az_amp_d az_cmp_d gain_d bias_bypass_d cmp col ramp column mm_pixel={mm_pixel}
 Ccol col 0 2p
+
+* the array's ramp, placed once beside the column, with its reset phase
+Xramp iramp vramp0 ramp_rst ramp_rst_b ramp vdd_ramp 0 ramp mm={mm_ramp}
+Xbuf_ramp_rst ramp_rst_l ramp_rst_d vddd 0 sg13g2_buf_1
+Xls_ramp_rst ramp_rst_l ramp_rst ramp_rst_b vddd vdd_ramp 0 levelshift
+Cw_ramp_rst ramp_rst 0 10f
+Cw_ramp_rst_b ramp_rst_b 0 10f
 
 * photodiode
 Xpd pd 0 photodiode
@@ -48,7 +55,6 @@ Cphase_az_cmp az_cmp_d 0 2f
 Cphase_ramp_rst ramp_rst_d 0 2f
 Cphase_gain gain_d 0 2f
 Cphase_flush px_flush_d 0 2f
-Cphase_bypass bias_bypass_d 0 2f
 
 * row driver into a 2048-pixel row line
 Xrow_rst rst_request rst vddd vrow row_driver
@@ -103,6 +109,9 @@ let ramp_rst = v(ramp_rst_d)
 let az_amp = v(az_amp_d)
 let x = v(xcol.xcore.x)
 let amp_out = v(xcol.xcore.out)
-wrdata rows.txt ramp_rst az_amp cmp col ramp over x amp_out
+let gate_amp = v(xcol.pbias_amp_f)
+let gate_cmp = v(xcol.ibias_cmp_f)
+let gate_load = v(xcol.xload.shift_f)
+wrdata rows.txt ramp_rst az_amp cmp col ramp over x amp_out gate_amp gate_cmp gate_load
 rusage time
 .endc

@@ -26,9 +26,15 @@ Vrst rst 0 {vdd}
 Vtx tx 0 0
 Vsel sel 0 {vdd}
 
-Xcol vdda vddl vddd vdd_ramp 0 pd tx rst sel ibias_load ibias_amp ibias_cmp iramp vramp0
-+ az_amp_d az_cmp_d ramp_rst_d gain_d cmp col ramp column mm_pixel={mm_pixel} mm_ramp={mm_ramp}
+Xcol vdda vddl vddd 0 pd tx rst sel ibias_load ibias_amp ibias_cmp
++ az_amp_d az_cmp_d gain_d bias_bypass_d cmp col ramp column mm_pixel={mm_pixel}
 Ccol col 0 2p
+Vbypass bias_bypass_d 0 0
+
+* the array's ramp, at rest in reset
+Xramp iramp vramp0 ramp_rst ramp_rst_b ramp vdd_ramp 0 ramp mm={mm_ramp}
+Xbuf_ramp_rst ramp_rst_l ramp_rst_d vddd 0 sg13g2_buf_1
+Xls_ramp_rst ramp_rst_l ramp_rst ramp_rst_b vddd vdd_ramp 0 levelshift
 Xpd pd 0 photodiode
 Ccmp cmp 0 5f
 
@@ -43,6 +49,8 @@ Vtie_g tie_g 0 0.6
 Rtie_g tie_g xcol.xcore.xamp_g 100Meg
 Vtie_x tie_x 0 0.6
 Rtie_x tie_x xcol.xcore.x 100Meg
+Vtie_bias tie_bias 0 0.4
+Rtie_bias tie_bias xcol.ibias_cmp_f 100Meg
 
 * A copy of the ramp on a copy of its column's load (Cr in series with Ca
 * and x), in reset, because the column's own ramp node also carries the
@@ -82,6 +90,7 @@ let g_hold = v(xcol.xcore.xamp_g)
 let x_hold = v(xcol.xcore.x)
 let out_hold = v(xcol.xcore.out)
 let first_hold = v(xcol.xcore.xcmp_first)
+let bias_hold = v(xcol.ibias_cmp_f)
 let supply_v = v(vdda_src)
 print fd_hold g_hold x_hold out_hold
 set out_hold = "$&out_hold"
@@ -95,6 +104,7 @@ alter vfd dc = fd_hold
 alter rfd = 1m
 alter vtie_g dc = g_hold
 alter vtie_x dc = x_hold
+alter vtie_bias dc = bias_hold
 alter vrst dc = 0
 alter vaz_amp dc = 0
 alter vaz_cmp dc = 0
@@ -174,4 +184,10 @@ print ramp_ua
 noise v(ramp_current) vfd dec 40 1 10G
 setplot previous
 wrdata ramp_sink.txt onoise_spectrum
+
+* every source at the first stage, for the shares of the blocks
+noise v(xcol.xcore.xcmp_first) vfd dec 20 1 10G 1
+setplot previous
+set filetype=ascii
+write sources.raw
 .endc

@@ -32,7 +32,7 @@ Ctx tx 0 2p
 * dark pixel
 Xpd_dark pd_dark 0 photodiode
 Xdark vdda pd_dark tx rst sel col_dark 0 pixel
-Xload_dark col_dark ib_dark vdda 0 colload
+Xload_dark col_dark ib_dark vdda 0 vdda 0 colload
 Iref_dark vdda ib_dark PWL(0 0 2n {iref})
 Rref_dark vdda ib_dark 1G
 Ccol_dark col_dark 0 2p
@@ -46,7 +46,7 @@ Rtx_idle tx_idle_drive tx_idle 2k
 Ctx_idle tx_idle 0 2p
 Xpd_idle pd_idle 0 photodiode
 Xidle vdda pd_idle tx_idle rst sel col_idle 0 pixel
-Xload_idle col_idle ib_idle vdda 0 colload
+Xload_idle col_idle ib_idle vdda 0 vdda 0 colload
 Iref_idle vdda ib_idle PWL(0 0 2n {iref})
 Rref_idle vdda ib_idle 1G
 Ccol_idle col_idle 0 2p
@@ -54,7 +54,7 @@ Ccol_idle col_idle 0 2p
 * lit pixel, charge collected after the shutter closes
 Xpd_lit pd_lit 0 photodiode qsig={qsig} ton=270n tlen=100n
 Xlit vdda pd_lit tx rst sel col_lit 0 pixel
-Xload_lit col_lit ib_lit vdda 0 colload
+Xload_lit col_lit ib_lit vdda 0 vdda 0 colload
 Iref_lit vdda ib_lit PWL(0 0 2n {iref})
 Rref_lit vdda ib_lit 1G
 Ccol_lit col_lit 0 2p
@@ -64,7 +64,7 @@ Ccol_lit col_lit 0 2p
 Xpd_test pd_test 0 photodiode
 Itest pd_test 0 PULSE(0 {qsig/60n} 430n 0.5n 0.5n 59.5n 1)
 Xtest vdda pd_test tx rst sel col_test 0 pixel
-Xload_test col_test ib_test vdda 0 colload
+Xload_test col_test ib_test vdda 0 vdda 0 colload
 Iref_test vdda ib_test PWL(0 0 2n {iref})
 Rref_test vdda ib_test 1G
 Ccol_test col_test 0 2p

@@ -127,6 +127,25 @@ proc rows {table {allow_over 0}} {
     return $merged
 }
 
+# Report the spread of each filtered bias gate over the crossings of the rows.
+# Each gate is read two counts before a crossing, because the comparator's
+# flip kicks the gates through their devices' overlap.
+proc gate_drift {table found} {
+    global period
+    set times {}
+    foreach row $found {
+        lappend times [expr {[dict get $row reset_start] + ([dict get $row reset_count] - 2) * $period}]
+        if {[dict exists $row code_interpolated]} {
+            lappend times [expr {[dict get $row signal_start]
+                + ([dict get $row code_interpolated] + [dict get $row reset_count] - 2) * $period}]
+        }
+    }
+    foreach gate {gate_amp gate_cmp gate_load} {
+        set levels [lmap time $times {sample $table $gate $time}]
+        figure ${gate}_drift_uv [expr {1e6 * ([tcl::mathfunc::max {*}$levels] - [tcl::mathfunc::min {*}$levels])}]
+    }
+}
+
 # Report the dark and mid-scale rows against their measured transfer
 proc conversion {table} {
     global gain_high lsb_high
@@ -161,6 +180,7 @@ proc conversion {table} {
     figure slope_uv_per_count [expr {1e6 * $slope}]
     figure full_scale_mv [expr {1e3 * 1024 * $slope / $gain_high}]
     figure col_step_mv [expr {1e3 * [dict get $mid col_step]}]
+    gate_drift $table $found
 }
 
 # Report the end-point linearity of rows at rising levels
@@ -178,14 +198,17 @@ proc linearity {table} {
     }
 }
 
-# Report the ratio of the gains from a high-gain and a low-gain row
+# Report the ratio of the gains from a high-gain and a low-gain row, and the
+# reset crossings of the rows after each change of range
 proc gain_ratio {table} {
     set found [rows $table]
-    if {[llength $found] != 2} {
-        fail "gain_ratio needs a high-gain and a low-gain row, found [llength $found]"
+    if {[llength $found] != 3} {
+        fail "gain_ratio needs a high-gain, a low-gain and a dark high-gain row, found [llength $found]"
     }
-    lassign $found high low
-    foreach row $found {
+    lassign $found high low after
+    figure reset_count_down [dict get $low reset_count]
+    figure reset_count_up [dict get $after reset_count]
+    foreach row [list $high $low] {
         if {abs([dict get $row col_step]) < 10e-3} {
             fail "a gain_ratio row moves the column by only [dict get $row col_step] V"
         }
@@ -259,6 +282,7 @@ proc overexposure {table} {
     figure over_bright [dict get $bright over]
     figure over_dark [dict get $second over]
     figure col_step_bright_mv [expr {1e3 * [dict get $bright col_step]}]
+    gate_drift $table $found
 
     # take x against its rails from the first row's reset to the end of the run
     set times [measure::column $table time]
@@ -318,12 +342,48 @@ proc noise {folder} {
     set ramp [expr {$ramp_rms / ($gain_high * $gains(sf_gain))}]
 
     figure read_noise_uv [expr {1e6 * sqrt($analog ** 2 + $quantization ** 2 + $ramp ** 2)}]
+    figure row_noise_uv [expr {1e6 * $ramp}]
     figure analog_noise_uv [expr {1e6 * $analog}]
     figure quantization_uv [expr {1e6 * $quantization}]
     figure ramp_noise_uv [expr {1e6 * $ramp}]
     figure ramp_capacitance_pf [expr {1e12 * $capacitance}]
     figure ramp_reset_uv [expr {1e6 * $reset_rms}]
     figure ramp_sink_uv [expr {1e6 * $sink_rms}]
+
+    # share of each block in the analog noise, from the summary run
+    set sources [measure::noise_sources [measure::read_raw [file join $folder sources.raw]] \
+        $gains(hold_gain) [expr {214 * $period}]]
+    set total 0.0
+    foreach source $sources {
+        set total [expr {$total + [lindex $source 1]}]
+    }
+    set shares [dict create pixel 0.0 load 0.0 amplifier 0.0 comparator 0.0 core 0.0 filters 0.0 ramp 0.0 bench 0.0]
+    foreach source $sources {
+        lassign $source name variance
+        set group [noise_group $name]
+        dict set shares $group [expr {[dict get $shares $group] + 100.0 * $variance / $total}]
+    }
+    dict for {group share} $shares {
+        figure noise_${group}_pct $share
+    }
+    foreach source [lrange $sources 0 7] {
+        lassign $source name variance
+        puts [format "noise source %5.1f%% %6.1f uV  %s" [expr {100.0 * $variance / $total}] [expr {1e6 * sqrt($variance)}] $name]
+    }
+}
+
+# Name the block of a noise source from its instance path
+proc noise_group {source} {
+    set path [string tolower $source]
+    foreach {pattern group} {
+        *xcol.xfilter.* filters *xcol.xload.xrfilter* filters *xcol.xload.* load *xcol.xpixel.* pixel
+        *xcol.xcore.xamp* amplifier *xcol.xcore.xcmp* comparator *xcol.xcore.* core *xramp.* ramp
+    } {
+        if {[string match $pattern $path]} {
+            return $group
+        }
+    }
+    return bench
 }
 
 set usage "usage: column_post.tcl conversion|linearity|gain_ratio|fpn|full_scale|overexposure|noise FOLDER"

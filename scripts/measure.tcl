@@ -4,7 +4,7 @@ package require Tcl 8.6
 
 namespace eval measure {
     namespace export read_table column edges row_codes logged_codes endpoint_inl cds_noise kt_over_c ramp_noise
-    namespace export extent overshoot ring
+    namespace export extent overshoot ring read_raw noise_sources
 }
 
 # Read a table written by ngspice wrdata with wr_vecnames and wr_singlescale
@@ -360,4 +360,88 @@ proc measure::sample {times values time} {
         return $v1
     }
     return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+}
+
+# Read the vectors of an ngspice raw file written with filetype=ascii.
+# Returns a dict of vector name to its list of values.
+proc measure::read_raw {path} {
+    if {![file readable $path]} {
+        error "measure: no raw file at $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    if {![regexp -line {^No\. Variables:\s*(\d+)\s*$} $text -> count]
+            || ![regexp -line {^No\. Points:\s*(\d+)\s*$} $text -> points]} {
+        error "measure: $path has no variable or point count"
+    }
+    set start [string first "\nVariables:" $text]
+    set values [string first "\nValues:" $text]
+    if {$start < 0 || $values < 0 || $values < $start} {
+        error "measure: $path has no variable list or values"
+    }
+
+    # names are tab-separated and may hold spaces
+    set names {}
+    foreach line [lrange [split [string range $text $start [expr {$values - 1}]] "\n"] 2 end] {
+        set fields [split [string trimleft $line "\t "] "\t"]
+        if {[llength $fields] >= 2 && [string is integer -strict [lindex $fields 0]]} {
+            lappend names [lindex $fields 1]
+        }
+    }
+    if {[llength $names] != $count} {
+        error "measure: $path lists [llength $names] variables, not $count"
+    }
+
+    set words [regexp -all -inline {\S+} [string range $text [expr {$values + 8}] end]]
+    if {[llength $words] != $points * ($count + 1)} {
+        error "measure: $path holds [llength $words] values, not $points points of $count variables"
+    }
+    set vectors [dict create]
+    foreach name $names {
+        dict set vectors $name {}
+    }
+    for {set point 0} {$point < $points} {incr point} {
+        set base [expr {$point * ($count + 1)}]
+        if {[lindex $words $base] != $point} {
+            error "measure: $path point $point is numbered [lindex $words $base]"
+        }
+        foreach name $names word [lrange $words [expr {$base + 1}] [expr {$base + $count}]] {
+            if {![string is double -strict $word] || $word != $word} {
+                error "measure: $path point $point: '$word' is not a number"
+            }
+            dict lappend vectors $name $word
+        }
+    }
+    return $vectors
+}
+
+# Weight each noise source of a summary run (its output density in V/rtHz)
+# by the CDS transfer, refer it to the input through gain, and return a list
+# of {source variance} pairs, largest first. Part vectors (flicker, thermal,
+# the resistor body and ends) and the total spectrum are left out, so the
+# sources add up to the whole.
+proc measure::noise_sources {vectors gain interval} {
+    if {![dict exists $vectors frequency]} {
+        error "measure: the noise vectors have no frequency"
+    }
+    if {![string is double -strict $gain] || $gain <= 0} {
+        error "measure: the gain '$gain' is not positive"
+    }
+    set frequencies [dict get $vectors frequency]
+    set sources {}
+    dict for {name density} $vectors {
+        if {![regexp {^onoise_(.+)$} $name -> source] || $source eq "spectrum"
+                || [string match "* *" $source]
+                || [regexp {_(flicker|ibd|ibs|idid|ididedge|igd|igig|igs|rbulk|rdrain|rgate|rjund|rjuns|rsource|rwell|thermal|1overf)$} $source]} {
+            continue
+        }
+        set squared [lmap value $density {expr {$value * $value}}]
+        set rms [measure::cds_noise $frequencies $squared $interval]
+        lappend sources [list $source [expr {($rms / $gain) ** 2}]]
+    }
+    if {[llength $sources] == 0} {
+        error "measure: the noise vectors hold no source"
+    }
+    return [lsort -real -decreasing -index 1 $sources]
 }
