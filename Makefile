@@ -67,14 +67,14 @@ layout: $(BUILD)/layout/core.gds
 $(BUILD)/layout/core.gds: layout/core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null
 
-# Own layout rules (LU.b and wide-metal spacing): their tests, then the core
+# Own layout rules (LU.b, wide-metal spacing and paired cuts): their tests, then the core
 LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
 .PHONY: layout-check layout-view
 
 layout-check: layout
 	$(LAYOUT_PYTHON) tests/layout_rules_test.py
-	$(LAYOUT_PYTHON) layout/rules.py $(BUILD)/layout/core.gds
+	$(LAYOUT_PYTHON) layout/rules.py --labelled $(BUILD)/layout/core.gds
 
 # Picture of the core for the documents
 layout-view: layout

@@ -1,6 +1,7 @@
-# Tests of the latch-up and wide-metal measurement
+# Tests of the latch-up, wide-metal and paired-cut measurement
 #
-# Each case is a small layout that the test writes itself into build/tests/layout_rules.
+# Each case is a small layout that the test writes itself into build/tests/layout_rules,
+# from shapes given here or from a text case in tests/cases.
 import os
 import re
 import subprocess
@@ -12,9 +13,15 @@ import klayout.db as db
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "layout", "rules.py")
 CASES = os.path.join(ROOT, "build", "tests", "layout_rules")
+TEXT_CASES = os.path.join(ROOT, "tests", "cases")
 
 ACTIV, CONT, PSD, NWELL = (1, 0), (6, 0), (14, 0), (31, 0)
 METAL1, METAL2, METAL3, TOPMETAL2 = (8, 0), (10, 0), (30, 0), (134, 0)
+NAMED = {
+    "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
+    "TopMetal1": (126, 0), "TopMetal2": (134, 0), "MIM": (36, 0), "Vmim": (129, 0),
+    "Via1": (19, 0), "Via2": (29, 0), "Via3": (49, 0), "Via4": (66, 0), "TopVia1": (125, 0), "TopVia2": (133, 0),
+}
 
 
 def write(name, shapes, tops=("case",)):
@@ -27,6 +34,30 @@ def write(name, shapes, tops=("case",)):
         index = layout.layer(*layer)
         for box in boxes:
             cells[0].shapes(index).insert(db.DBox(*box))
+    path = os.path.join(CASES, name + ".gds")
+    layout.write(path)
+    return path
+
+
+def write_text_case(name):
+    """Write the GDS of a text case: boxes as layer x1 y1 x2 y2, labels as text name layer x y (um)."""
+    os.makedirs(CASES, exist_ok=True)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("case")
+    with open(os.path.join(TEXT_CASES, name + ".txt")) as file:
+        for number, line in enumerate(file, 1):
+            words = line.split()
+            if not words or words[0].startswith("#"):
+                continue
+            if words[0] == "text" and len(words) == 5:
+                # Labels go on the metal's text datatype, as Magic writes them
+                metal = NAMED[words[2]][0]
+                cell.shapes(layout.layer(metal, 25)).insert(db.DText(words[1], float(words[3]), float(words[4])))
+            elif words[0] in NAMED and len(words) == 5:
+                cell.shapes(layout.layer(*NAMED[words[0]])).insert(db.DBox(*map(float, words[1:])))
+            else:
+                raise ValueError(f"{name}.txt line {number}: can't read '{line.strip()}'")
     path = os.path.join(CASES, name + ".gds")
     layout.write(path)
     return path
@@ -164,6 +195,39 @@ class WideMetal(unittest.TestCase):
             status, text = run(write(name, merge(*parts)))
             self.assertEqual(status, 0, text)
             self.assertAlmostEqual(figure(text, "M1.e", "space"), 0.25, delta=0.001, msg=name)
+
+
+class PairedCuts(unittest.TestCase):
+    def singles(self, text):
+        return re.findall(r"^cuts: single (\S+) cut at \((\S+), (\S+)\) on (.+)$", text, re.M)
+
+    def test_paired_cuts_pass(self):
+        status, text = run(write_text_case("cuts_paired"))
+        self.assertEqual(status, 0, text)
+        self.assertEqual(self.singles(text), [], text)
+        self.assertIn("cuts: Via2: 3 cuts in 2 joints, 1 of them on paired nets", text)
+        self.assertIn("cuts: Via4: 2 cuts in 1 joints, 1 of them on paired nets", text)
+        self.assertIn("cuts: TopVia1: 2 cuts in 1 joints, 1 of them on paired nets", text)
+
+    def test_single_cuts_fail(self):
+        # vss, a bottom plate and a top plate with one cut each, and two cuts of vdda that are not side by side
+        status, text = run(write_text_case("cuts_single"))
+        self.assertEqual(status, 1, text)
+        self.assertEqual(broken(text), {"cuts"}, text)
+        found = sorted((via, float(x), float(y), net) for via, x, y, net in self.singles(text))
+        self.assertEqual(found, [
+            ("TopVia1", 32.31, 3.31, "a capacitor plate's net"),
+            ("Via2", 2.0, 12.32, "vdda"),
+            ("Via2", 5.0, 0.12, "vss"),
+            ("Via2", 8.0, 12.32, "vdda"),
+            ("Via4", 21.0, 1.12, "a capacitor plate's net"),
+        ], text)
+
+    def test_missing_label_fails_when_required(self):
+        # The paired case labels vss alone, so x, out and the rest can't be judged
+        status, text = run(write_text_case("cuts_paired"), "--labelled")
+        self.assertEqual(status, 2, text)
+        self.assertIn("cuts: no label of x, xamp_g, out, col, vdda, vddl", text)
 
 
 class BadInput(unittest.TestCase):

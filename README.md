@@ -21,7 +21,13 @@ The logic resets the pixel for 25 counts and lets the column line settle for 50 
 
 ## Layout
 
-The core (amplifier, Ca, Cr and comparator) is drawn by `layout/core.tcl` in Magic as one stripe of 24.64 um by 388.9 um (9582 um2), which sets a column pitch of 24.64 um. The capacitor units lie in a common-centroid array of two columns inside a ring of dummies, Cin with Cf and Ca with Cr interleaved. The amplifier's input device and the comparator's input pair are matched groups with end dummies. Switching lines, bias nodes and signal nodes run in separate tracks with vss shields between them, and every port and the probed nets (out, x, xamp_g, xcmp_first) are labelled on metal in the top cell. `make layout` writes `build/layout/core.gds`, `make layout-check` measures LU.b and the wide-metal spacing with `layout/rules.py` (KLayout's Python, because Magic's Tcl has no region operations to grow the ties or filter spaces by width and run), and `make layout-view` draws `doc/core-layout.png`.
+The core (amplifier, Ca, Cr and comparator) is drawn by `layout/core.tcl` in Magic as one stripe of 24.64 um by 404.9 um (9977 um2), which sets a column pitch of 24.64 um. The script is the drawing written down as tables: the place of every transistor and tie, the tracks of each channel, the vertical lines, and the capacitor plates with their trunks, lanes and links. The capacitor units lie in a common-centroid array of two columns inside a ring of dummies, Cin with Cf and Ca with Cr interleaved. The amplifier's input device and the comparator's input pair are matched groups with end dummies. Switching lines, bias nodes and signal nodes run in separate tracks with vss shields between them. The bias ports leave the stripe on lines of their own with vss lines between them, ibias_amp, pbias_amp and pbias_amp_f at the bottom edge and ibias_cmp and ibias_cmp_f at the top edge. Every port and the probed nets (out, x, xamp_g, xcmp_first) are labelled on metal in the top cell.
+
+No joint of vss, vdda, vddl, x, g (xamp_g), out or col, or of a net on a capacitor plate, hangs on a single cut. The tracks of these nets are 0.64 um wide, so that two Via1 or Via2 cuts fit across them, and the plates' via stacks, the exits of x and g, the lane jumpers and the ties of the dummy frame to vss have two cuts in every via. The MIM contacts are the kit generator's own arrays, with a single contact on each 2 um corner dummy.
+
+A vss shield on TopMetal2 covers the whole capacitor array (x from 2.5 to 22.14 um, y from 70.0 to 369.6 um), tied to the dummy frame by ten TopVia2 cuts at each end, so the top plates of g and x have only vss above them. An array may cross the stripe on TopMetal2 only over the amplifier (y below 68.0 um) and the comparator (y above 371.7 um), and only with lines that hold still during a row, because a 10 um line there couples 0.03 fF to g or 0.07 fF to x, about 0.1 LSB for a 1.2 V step between the two samples (`doc/failures/core-top-plates.md`). TopMetal1 and the layers below belong to the core, and the shield keeps 2.5 um from each side of the stripe, so that the shields of neighbouring columns lie 5 um apart (TM2.bR).
+
+`make layout` writes `build/layout/core.gds`. `make layout-check` measures LU.b, the wide-metal spacing and the cuts of every joint with `layout/rules.py` (KLayout's Python, because Magic's Tcl has no region operations to grow the ties, filter spaces by width and run, or trace the nets), and fails on a single cut of a paired net. `make layout-view` draws `doc/core-layout.png`.
 
 ![Core layout](doc/core-layout.png)
 
@@ -60,9 +66,9 @@ Every figure in the table comes from `signoff run signoff/column.toml` inside `b
 | Clamp swing-back in that row | overexposure | 3.1% | 2.0 to 3.9 | 5% |
 | Dark row after that row against the dark row before | overexposure | 0.004 LSB | 0.004 to 0.73 | 1 LSB |
 | First two dark rows after start-up | overexposure | 0.06 LSB | 0.006 to 0.16 | 1 LSB |
-| Core area | layout | 24.64 by 388.9 um, 9582 um2 | | |
+| Core area | layout | 24.64 by 404.9 um, 9977 um2 | | |
 
-Three rows that the first drawn core missed now hold on it, and `doc/attempts/` records each attempt: the amplifier's settling (its bias stack now runs at 2 uA and recovers in half the time from the charge that a full-scale step couples into it), the clamp's swing-back (the sense diode is twice as wide, against the 23 fF that the drawn sense node carries), and the column line's movement after the amplifier samples it (the amplifier is now released after the comparator and the ramp's return). The core's own configuration, `signoff run signoff/core.toml`, ends in SIGNOFF PASS with phase margins of 96.8 to 97.8 deg (high gain), 91.8 to 92.1 deg (low gain) and 89.1 to 94.7 deg (comparator auto-zero) on the extracted core.
+Three rows that the first drawn core missed now hold on it, and `doc/attempts/` records each attempt: the amplifier's settling (its bias stack now runs at 2 uA and recovers in half the time from the charge that a full-scale step couples into it), the clamp's swing-back (the sense diode is twice as wide, against the 23 fF that the drawn sense node carries), and the column line's movement after the amplifier samples it (the amplifier is now released after the comparator and the ramp's return). The core's own configuration, `signoff run signoff/core.toml`, ends in SIGNOFF PASS with phase margins of 96.1 to 97.3 deg (high gain), 91.3 to 91.7 deg (low gain) and 89.0 to 94.6 deg (comparator auto-zero) on the extracted core with the via arrays and the TopMetal2 shield.
 
 Column power is taken from vdda, with the three bench references, and from vddl. The kit buffers on vddd that drive the phases are left out. The read noise is an estimate from `.noise`, because ngspice has no periodic noise analysis and its devices are silent in a transient. The column's noise is taken in the hold state and weighted by the CDS transfer over the 214 counts between the two crossings. To that are added the quantization of both counts and the ramp's own noise, which CDS does not cancel because the ramp is reset between its two ramps: two kT/C samples of the ramp's capacitance, taken from the integrated reset noise of a copy of the ramp on its column's load, and its sink's noise current integrated over the 32 counts to a dark crossing in each ramp. At ss_hot one operating point of the noise deck converged only through ngspice's transient fallback, and the bench prints how far out and the first stage sit from their reset-state levels there.
 
@@ -122,10 +128,10 @@ make test
 | Path | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block, with the core and column tops |
-| `layout/` | the core's Magic script, the LU.b and wide-metal checks, and the layout view |
+| `layout/` | the core's Magic script, the LU.b, wide-metal and paired-cut checks, and the layout view |
 | `rtl/column_logic.sv` | conversion control, synchronizer and 12-bit up/down counter |
 | `benches/` | ngspice decks, the photodiode model, the row driver and the references |
 | `scripts/` | Tcl measurement of row codes, INL, CDS and ramp noise, the mismatch split and report, and the range crossings |
-| `tests/` | tcltest tests of the measurements, the layout rule tests, the logic's testbench and the planted faults |
+| `tests/` | tcltest tests of the measurements, the layout rule tests with their text cases, the logic's testbench and the planted faults |
 | `signoff/` | configurations, the specification's locked limits and the pending list |
 | `doc/` | the design review's table, the mismatch record, the notes on design failures and the attempts on rows that missed |
