@@ -5,7 +5,7 @@ RTL   := rtl/column_logic.sv
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all row test tcl logic cosim signoff crossings clean
+.PHONY: all row test tcl logic cosim signoff crossings clean flow
 
 all: cosim
 
@@ -27,6 +27,7 @@ test: cosim
 tcl:
 	tclsh tests/measure.test
 	tclsh tests/mismatch.test
+	tclsh tests/flow.test
 
 signoff: cosim layout
 	@for config in $(CONFIGS); do \
@@ -52,6 +53,13 @@ logic: $(BUILD)/column_logic_tb.vvp
 
 clean:
 	rm -f $(BUILD)/column_cosim.vvp $(BUILD)/column_logic_tb.vvp
+
+# Logic through the kit's stock OpenROAD flow, in build/flow
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
+
+flow:
+	tclsh flow/column_logic.tcl
 
 # Block benches at the crossings of the supply, temperature and passive ranges
 crossings: cosim

@@ -27,6 +27,38 @@ The core (amplifier, Ca, Cr and comparator) is drawn by `layout/core.tcl` in Mag
 
 `signoff run signoff/core.toml` checks the core alone: DRC with the kit's deck, LVS against `cells/core.spice`, extraction, and the stability bench on the extracted core. The column configuration `signoff/column.toml` simulates the same extracted core in every column bench, and the pixel, column load, ramp and level shifters as schematics.
 
+## Logic flow
+
+`make flow` takes `rtl/column_logic.sv` through the kit's stock OpenROAD flow (ORFS at `$FLOW_HOME`, platform ihp-sg13g2) with the project's own `flow/config.mk`, and prints the routed design's routing violations and its worst setup and hold slack over the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries. Every run empties `build/flow` first, and ORFS writes its results, logs and reports there. The command bench `flow` of `signoff/column.toml` runs it.
+
+The logic is placed in a stripe of the column pitch, so that it lies under its own core. Its sides abut the neighbouring columns, so the pins are on its ends, and its power grid has no ring. Metal1 rails follow the rows, a VDD and a VSS strap on TopMetal1 run the stripe's length, and a VSS and VDD rail pair on TopMetal2 at each end reaches the die's sides, so that the rails of abutted stripes join.
+
+The SDC, `flow/column_logic.sdc`, names no port but clk and cmp, so ports that the RTL gains are constrained without a change.
+
+| Constraint | Value |
+|---|---|
+| Clock on clk | 4 ns |
+| Input and output delay, every other port | 1.0 ns max, 0.2 ns min |
+| Drive and load | sg13g2_buf_4, 10 fF |
+| cmp to the synchronizer's first stage | 1.0 ns, without clock latency, no hold check |
+| Derate | 0.95 early, 1.05 late |
+
+These figures come from `signoff sim signoff/column.toml flow`, on the routed layout with parasitics extracted by the flow's OpenRCX. Setup slack counts the recovery of rst_n and the bound on cmp, and hold slack the removal of rst_n.
+
+| Figure | Slow | Fast |
+|---|---|---|
+| Worst setup slack | 0.323 ns | 0.887 ns |
+| Worst hold slack | 0.206 ns | 0.125 ns |
+
+| Figure | Value |
+|---|---|
+| Routing violations | 0 |
+| Cells, fill excluded | 410 (5969 um2) |
+| Die | 24.64 by 399.42 um |
+| Core | 22.56 by 396.9 um, 105 rows, 8954 um2 |
+| Utilization | 66.7% |
+| Wall time | 103 to 106 s on 2 cores |
+
 ## Results
 
 Every figure in the table comes from `signoff run signoff/column.toml` inside `bash .ci/run` on a fresh clone, where the core (amplifier, Ca, Cr, comparator) is simulated from its extracted layout and the pixel, column load, ramp and level shifters from their schematics. The logic runs in Icarus through d_cosim. The typical corner is tt, 3.3 V, 1.2 V, 27 C, and the range is over tt, ss_cold (3.0 V, 1.08 V, -20 C), ss_hot (3.0 V, 1.08 V, 85 C) and ff_hot (3.6 V, 1.32 V, 85 C). The mismatch rows run 30 fixed-seed samples at tt in CI, and their values at the other corners come from `signoff sim signoff/column.toml fpn --corner CORNER --samples 30` (table of `doc/mismatch.md`).
@@ -101,7 +133,7 @@ Every row holds at these crossings. The amplifier settles in 190 to 272 ns on th
 
 ## Usage
 
-The design needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog 13, Magic, Netgen, KLayout with its Python module, Tcl with tcllib, GNU make, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The design needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog 13, Magic, Netgen, KLayout with its Python module, Tcl with tcllib, GNU make, and `signoff`, the project's sign-off command. The logic flow needs the OpenROAD flow scripts under `$FLOW_HOME` (default `/opt/orfs/flow`) with OpenROAD, Yosys, GNU time and PyYAML. Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 To convert a dark and a mid-scale high-gain row at typical and print their codes:
 
@@ -115,7 +147,7 @@ To run every test, as CI does:
 make test
 ```
 
-`make test` builds the logic's simulation and the core's layout from source, runs the Tcl measurement tests, the logic's own testbench and the layout rule checks with their tests, runs `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending`. `bash .ci/run` installs the Debian packages that this needs and calls `make test`. Longer runs are make targets whose results are recorded here: `make mismatch` (300 fpn samples), `make mismatch-case` (one case of the mismatch split) and `make crossings`.
+`make test` builds the logic's simulation and the core's layout from source, runs the Tcl tests of the measurements and of the flow's report parsing, the logic's own testbench and the layout rule checks with their tests, runs `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending`. `bash .ci/run` installs the Debian packages that this needs and calls `make test`. Longer runs are make targets whose results are recorded here: `make mismatch` (300 fpn samples), `make mismatch-case` (one case of the mismatch split) and `make crossings`.
 
 ## Files
 
@@ -124,6 +156,7 @@ make test
 | `cells/` | one SPICE subcircuit a block, with the core and column tops |
 | `layout/` | the core's Magic script, the LU.b and wide-metal checks, and the layout view |
 | `rtl/column_logic.sv` | conversion control, synchronizer and 12-bit up/down counter |
+| `flow/` | the logic's ORFS configuration, SDC, power grid and flow script |
 | `benches/` | ngspice decks, the photodiode model, the row driver and the references |
 | `scripts/` | Tcl measurement of row codes, INL, CDS and ramp noise, the mismatch split and report, and the range crossings |
 | `tests/` | tcltest tests of the measurements, the layout rule tests, the logic's testbench and the planted faults |
