@@ -9,9 +9,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: cosim
 
-# Main job: a dark and a mid-scale high-gain row at typical, with their codes
-row: cosim
-	signoff sim signoff/column.toml conversion --corner tt
+# Main job: a dark and a mid-scale high-gain row at typical, with their codes.
+# The conversion bench simulates the extracted core, so the layout comes first.
+row: cosim layout
+	signoff sim signoff/column.toml conversion --corner tt --out $(BUILD)/row
 
 # Everything that CI runs; signoff's verdict is its last line for each configuration
 test: cosim

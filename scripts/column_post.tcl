@@ -372,12 +372,14 @@ proc noise {folder} {
     }
 }
 
-# Name the block of a noise source from its instance path
+# Name the block of a noise source from its instance path. The extracted core
+# numbers its devices, so there the comparator's are told by their lv model.
 proc noise_group {source} {
     set path [string tolower $source]
     foreach {pattern group} {
         *xcol.xfilter.* filters *xcol.xload.xrfilter* filters *xcol.xload.* load *xcol.xpixel.* pixel
-        *xcol.xcore.xamp* amplifier *xcol.xcore.xcmp* comparator *xcol.xcore.* core *xramp.* ramp
+        *xcol.xcore.xamp* amplifier *xcol.xcore.xcmp* comparator *xcol.xcore.*sg13_lv_* comparator
+        *xcol.xcore.*sg13_hv_* amplifier *xcol.xcore.* core *xramp.* ramp
     } {
         if {[string match $pattern $path]} {
             return $group

@@ -317,7 +317,7 @@ proc column_run {folder rows} {
         lappend events $row
         incr index
     }
-    set lines [list "time ramp_rst az_amp cmp col ramp over x amp_out"]
+    set lines [list "time ramp_rst az_amp cmp col ramp over x amp_out gate_amp gate_cmp gate_load"]
     set log ""
     set end [expr {([llength $rows] * $length + 10) * $period}]
     set over 0.0
@@ -369,7 +369,10 @@ proc column_run {folder rows} {
                 set amp_out [expr {0.65 + [dict get $row clamp] * $rise}]
             }
         }
-        lappend lines [list $time $ramp_rst $az_amp $cmp $col $ramp $over $x $amp_out]
+        # a steady gate, a gate kicked while cmp is low, and a gate creeping 1 mV/us
+        set gate_cmp [expr {$cmp < 0.6 ? 0.3502 : 0.35}]
+        lappend lines [list $time $ramp_rst $az_amp $cmp $col $ramp $over $x $amp_out 2.1 $gate_cmp \
+            [expr {0.57 + 1e3 * $time}]]
     }
     foreach row $events {
         append log "reset_count = [expr {int([dict get $row reset])}]\n"
@@ -447,6 +450,80 @@ test post-5 {a full-scale row over the range keeps its flag and its slope} -body
     set found [figures [post full_scale $folder]]
     list [dict get $found over_flag] [format %.1f [dict get $found full_scale_mv]] [dict exists $found code_full]
 } -result {1 128.0 0}
+
+test post-6 {gates are read just before the crossings: a kick after them is not drift, a creep is} -body {
+    set mid {reset 30 code 500.5 step 0.06 over 0.0 x 0.6 clamp 0.0}
+    set folder [column_run [makeDirectory gate_run] [list $dark $mid]]
+    set found [figures [post conversion $folder]]
+    set first [expr {(10 + 157 + 32 - 2) * 4e-9 + 0.5e-9}]
+    set last [expr {(1500 + 10 + 371 + 30 + 500.5 - 2) * 4e-9 + 0.5e-9}]
+    list [format %.1f [dict get $found gate_amp_drift_uv]] [format %.1f [dict get $found gate_cmp_drift_uv]] \
+        [near [dict get $found gate_load_drift_uv] [expr {1e9 * ($last - $first)}] 10]
+} -result {0.0 0.0 1}
+
+# Write an ascii raw file of noise densities, one list of values a vector
+proc write_raw {path names columns} {
+    set handle [open $path w]
+    puts $handle "Title: noise"
+    puts $handle "Plotname: Noise Spectral Density Curves"
+    puts $handle "No. Variables: [llength $names]"
+    puts $handle "No. Points: [llength [lindex $columns 0]]"
+    puts $handle "Variables:"
+    set index 0
+    foreach name $names {
+        puts $handle "\t$index\t$name\tvoltage-density"
+        incr index
+    }
+    puts $handle "Values:"
+    for {set point 0} {$point < [llength [lindex $columns 0]]} {incr point} {
+        set first 1
+        foreach column $columns {
+            if {$first} {
+                puts $handle "$point\t[lindex $column $point]"
+                set first 0
+            } else {
+                puts $handle "\t[lindex $column $point]"
+            }
+        }
+    }
+    close $handle
+    return $path
+}
+
+set raw_names {frequency onoise_spectrum onoise_n.xa.nsg13_lv_pmos onoise_n.xa.nsg13_lv_pmos_flicker
+    onoise_r.xb.r1 onoise_r.xb.r1_thermal {onoise_n.xc.nr1_body thermal noise}}
+set raw_columns {{0 5e5 1e6} {9e-6 9e-6 9e-6} {1e-6 1e-6 1e-6} {7e-6 7e-6 7e-6} {2e-6 2e-6 2e-6}
+    {8e-6 8e-6 8e-6} {6e-6 6e-6 6e-6}}
+
+test raw-1 {sources are weighted, referred through the gain and sorted, parts left out} -body {
+    set path [write_raw [makeFile {} sources.raw] $raw_names $raw_columns]
+    set sources [measure::noise_sources [measure::read_raw $path] 2.0 0]
+    lmap source $sources {list [lindex $source 0] [format %.3g [lindex $source 1]]}
+} -result {{r.xb.r1 1e-06} {n.xa.nsg13_lv_pmos 2.5e-07}}
+
+test raw-2 {a garbled value fails} -body {
+    set columns [lreplace $raw_columns 2 2 {1e-6 garbled 1e-6}]
+    measure::read_raw [write_raw [makeFile {} garbled.raw] $raw_names $columns]
+} -returnCodes error -match glob -result {*'garbled' is not a number*}
+
+test raw-3 {a missing raw file fails} -body {
+    measure::read_raw /nonexistent/sources.raw
+} -returnCodes error -match glob -result {*no raw file*}
+
+test raw-4 {a cut raw file fails} -body {
+    set path [write_raw [makeFile {} cut.raw] $raw_names $raw_columns]
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set handle [open $path w]
+    puts -nonewline $handle [string range $text 0 end-20]
+    close $handle
+    measure::read_raw $path
+} -returnCodes error -match glob -result {*values, not 3 points*}
+
+test raw-5 {vectors with no source fail} -body {
+    measure::noise_sources [dict create frequency {0 1e6} onoise_spectrum {1e-6 1e-6}] 2.0 0
+} -returnCodes error -match glob -result {*no source*}
 
 # cleanupTests clears the counts, so keep the failures for the exit code
 set failures $::tcltest::numTests(Failed)

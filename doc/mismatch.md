@@ -1,6 +1,6 @@
 # Column mismatch
 
-A column's fixed pattern is the spread of its own circuits: the gain sigma over the mean gain, and the offset sigma after digital CDS. The specification limits them to 0.15% and 0.5 LSB, and the design budgets 0.10% and 0.25 LSB. The fpn bench converts a dark and a half-scale high-gain row for each mismatch sample and takes both figures from the interpolated comparator crossings. The pixel and the ramp stay nominal in it, because a column averages its pixels' offsets over its rows and every column shares the ramp. signoff runs it with 30 fixed seeds. Each table says whether its figures come from the extracted core or from the schematic.
+A column's fixed pattern is the spread of its own circuits: the gain sigma over the mean gain, and the offset sigma after digital CDS. The specification limits them to 0.15% and 0.5 LSB, and the design budgets 0.10% and 0.25 LSB. The fpn bench converts a dark and a half-scale high-gain row for each mismatch sample and takes both figures from the interpolated comparator crossings. The pixel and the ramp stay nominal in it. A column averages its pixels' offsets over its rows, and the ramp is not a column block: one generator drives the Cr of every column of the array, and the benches place it beside the column. Its slope error is common to all columns, so it is a row-wide gain that the array trims, not column fixed pattern. A ramp in every column would spread the slope by 3.5% (30 samples at tt), 23 times the gain sigma limit, which is why the array shares one. signoff runs it with 30 fixed seeds. Each table says whether its figures come from the extracted core or from the schematic.
 
 ## Results
 

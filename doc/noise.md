@@ -1,0 +1,52 @@
+# Column read noise
+
+The read noise is estimated from `.noise` of the column in its hold state, because ngspice has no periodic noise analysis and its devices are silent in a transient. The noise bench (`benches/noise.sp`) takes the output noise at the comparator's first stage, weights it by the CDS transfer of two dark crossings 214 counts (856 ns) apart and refers it to the floating diffusion. It adds the quantization of both counts and the ramp's own noise, which CDS does not cancel. A second `.noise` run with a summary point gives every device's contribution, and the bench prints the share of each block (`noise_*_pct`) and the eight largest sources in its `post.log`.
+
+## Bias filters
+
+Before the filters, more than half of the analog noise came from the reference diodes of the bias mirrors, which are fed by the testbench's references. In an array those bias lines are shared, so that noise would become row noise. Each bias gate of the column is therefore filtered in the column, below the CDS band (two crossings 856 ns apart pass noise down to about 186 kHz).
+
+| Gate | Filter | Bypass | Sized by |
+|---|---|---|---|
+| amplifier load (pbias_amp_f, XMp) | rhigh of about 2 MOhm, 1 pF cap_cmim to vdda | hv PMOS across the resistor, with a half-width dummy | the bias diode must settle the capacitor while bypassed at start-up |
+| column load sink (shift_f, XMsink) | rhigh of about 2 MOhm, 2 pF cap_cmim to vss | hv NMOS across the resistor, with a half-width dummy | the sink passes its gate's noise to col nearly 1:1, so the resistor's own noise sets R C^2 |
+| comparator first-stage sink (ibias_cmp_f, XMsink1) | 1 pF cap_cmim to vss, sampled | lv NMOS, closed in every auto-zero, with a half-width dummy | the sampled level and its kT/C are frozen over the row and cancel in CDS |
+
+The resistor's own noise in the band falls as 1/(R C^2), so the capacitors were sized from the noise estimate and the resistors from the 2 to 4 us time constants that the start-up allows. The amplifier and load filters are bypassed from reset until the logic's first start (`bias_bypass`), so they start settled. The comparator's gate is not filtered by a resistor, because the first stage's swing couples into it through the sink's overlap (see `doc/failures/comparator-bias-filter.md`).
+
+The conversion and overexposure benches print each filtered gate's spread over the crossings of their rows (`gate_amp_drift_uv`, `gate_cmp_drift_uv`, `gate_load_drift_uv`), read two counts before each crossing. The conversion bench at tt gave 31, 6 and 40 uV on the extracted core (`signoff sim signoff/column.toml conversion --corner tt`).
+
+## Read noise before and after
+
+Both columns come from `signoff sim signoff/column.toml noise --corner CORNER` on the extracted core. Before is the design of the column before the filters and the flushed reset.
+
+| Corner | Before (uV rms) | After (uV rms) | Analog part after | Row noise (ramp) after |
+|---|---|---|---|---|
+| tt | 195.4 | 132.7 | 117.7 | 17.0 |
+| ss_cold | 184.2 | 126.7 | 111.1 | |
+| ss_hot | 219.6 | 150.4 | 136.8 | 17.5 |
+| ff_hot | 211.3 | 144.3 | 130.1 | |
+
+## Shares at tt
+
+Share of the analog noise variance at tt on the extracted core. The extracted core numbers its devices, so they are named here by their nets in the extracted netlist. Before was read from the same summary run added to the earlier noise deck.
+
+| Source | Before | After |
+|---|---|---|
+| comparator reference diode (XMref) | 22.3% | frozen (sampled bias) |
+| amplifier reference diode (XMref) | 16.9% | 0.9% |
+| amplifier bias mirror (XMmirror) | 9.0% | 0.5% |
+| amplifier PMOS bias diode (XMpbias) | 2.2% | 0.1% |
+| column-load reference (XMbref) | 9.7% | under 0.1% |
+| comparator input device (XMin1, two fingers) | 18.2% | 42.4% |
+| comparator first-stage sink (XMsink1, two fingers) | 10.0% | 23.2% |
+| amplifier input device (XMin, four fingers) | 3.2% | 7.6% |
+| pixel source follower | 3.0% | 7.3% |
+| column-load sink | 2.9% | 6.6% |
+| column-load filter resistor | | 5.0% |
+| amplifier filter resistor | | 0.9% |
+| analog total | 185.7 uV | 117.9 uV |
+
+The comparator's first stage is now two thirds of the analog noise. A lower read noise would come from more current or a larger input device in that stage.
+
+The ramp is shared by the array, so its noise is common to a row. The noise bench prints it as `row_noise_uv` beside `read_noise_uv`, which still includes it.
