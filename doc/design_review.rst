@@ -7,7 +7,10 @@ and reported only faults that they could show. Nothing was simulated in the
 review. Each fault below was fixed in the plan, with no limit eased, and is now
 covered by the named test or run. A second reading of the plan added cases S1
 and S2. A review of the first column on the schematic, run bench by bench with
-``signoff sim``, added cases R11 to R17.
+``signoff sim``, added cases R11 to R17. A review of the column with its core
+drawn and extracted, run the same way on row sequences, the extracted netlist
+and the GDS, added cases R18 to R26, and a reading of the plan changed for them
+added cases H1 to H4.
 
 .. list-table::
    :header-rows: 1
@@ -184,3 +187,126 @@ and S2. A review of the first column on the schematic, run bench by bench with
        current integrated to a dark crossing in each ramp.
      - ``ramp_noise_uv`` of the noise bench, in ``read_noise_uv``, and the
        tests ``ramp-1`` to ``ramp-5`` of ``tests/measure.test``.
+   * - R18
+     - Reset memory. rst and its drain were both at vdda, so the reset was
+       soft: at ss it restored none of a small signal in 100 ns. A high-gain
+       half-scale row at ss_cold read 494 after dark rows and 524 after three
+       low-gain rows at 90% of their range. The benches started the floating
+       diffusion at 2.5 V, above the ss reset level, so no bench row at ss
+       was ever reset.
+     - the conversion gain follows the image by 6% at ss_cold (row banding);
+       the lag and start-up rows at ss measured nothing
+     - A flushed reset: the reset drain is pulled low with rst on at the start
+       of the pixel reset, then returned to vdda. Every row bench starts below
+       each corner's reset level, with a signal row ahead where history
+       matters.
+     - HISTORY_COVERAGE
+   * - R19
+     - A low-gain row after a high-gain row crossed at 38 to 44 counts, against
+       32 ± 8 for rows of one gain. The gain edge came 303 ns before the
+       auto-zero fall, and x entered the reset ramp 2.7 mV high.
+     - 20 counts to the ramp's end at ss_hot; about 0.4% of 2048-column chips
+       flag a column under
+     - The gain stays latched at start, and a row whose range differs from
+       the switches' present one begins with a 75-count gain settling phase,
+       with the amplifier and comparator in reset.
+     - Rows ``reset_window_gain_down`` and ``reset_window_gain_up`` of the
+       gain_ratio bench (high, low and dark high rows) at every corner; the
+       logic's bench (both directions of a change, back-to-back starts, the
+       first row after reset).
+   * - R20
+     - The column cell held a ramp generator, while the fpn bench held it
+       nominal because the array shares it. A ramp in every column spreads the
+       slope by 3.5% (30 samples at tt).
+     - the cell that an array repeats had 23 times the gain sigma limit; the
+       ramp's noise is row noise
+     - The ramp leaves ``cells/column.spice``; the row benches place one ramp
+       beside the column; the noise bench prints the ramp's share as row
+       noise.
+     - The column's netlist; ``row_noise_uv`` of the noise bench.
+   * - R21
+     - Every via of the core was a single cut, including every capacitor
+       plate, the exits of x and g and the one stack that tied the dummy frame
+       and shields to vss.
+     - one open via doubles the gain (a Cf half), costs 12.5% (a Cin half) or
+       kills the column
+     - Two or more cuts at every via on a plate, on the exits of x, g, out and
+       col and at every supply joint.
+     - The paired-cut count of ``layout/rules.py`` in ``make layout-check``,
+       with a passing and a failing case in ``tests/cases/``.
+   * - R22
+     - The top plates of g (2299 um2) and x (1838 um2) had nothing above
+       them. A 10 um TopMetal2 line across one block coupled 3.4 fF.
+     - a 1.2 V step of an array's routing between the two samples moves the
+       code by 6.9 LSB through x and 13.8 LSB through g
+     - A vss TopMetal2 shield over the capacitor array, tied down by TopVia2
+       arrays; the README says what may cross the core.
+     - Re-extraction and every column row on the extracted core.
+   * - R23
+     - ``layout/core.tcl`` held a placer, a channel router with a constraint
+       sort and an array router with a fixed-point search.
+     - no general router is allowed in the layout script
+     - The drawing is written down as placement, track and link tables.
+     - DRC, LVS, the planted layout fault and the column rows.
+   * - R24
+     - col_settle met its row only because the ramp's start cancelled the
+       line's creep. In a dark row the column line moved +123 to +128 uV
+       between the reset and the signal crossing at ss_hot.
+     - a black level that moves with the corner, and a settling figure that
+       did not measure what CDS sees
+     - COLUMN_LINE_FIX
+     - COLUMN_LINE_COVERAGE
+   * - R25
+     - About 60% of the read-noise variance came from the bias reference
+       diodes (comparator 22%, amplifier 17 and 9%, column load 10%).
+     - in an array, shared bias lines would make it row noise
+     - Each bias gate is filtered in the column: the amplifier's load gate
+       and the column load's sink gate by rhigh and cap_cmim below the CDS
+       band, the comparator's first-stage sink gate by a level sampled in
+       every auto-zero.
+     - The noise bench's shares (``noise_*_pct``) and read noise at every
+       corner, recorded in ``doc/noise.md``.
+   * - R26
+     - ``make row`` stopped in a fresh clone, because the conversion bench
+       needs the core's GDS and the target did not build it.
+     - a new user's first command fails
+     - The row target builds the layout.
+     - ``.ci/run`` runs ``make row`` before the tests.
+   * - H1
+     - A reset to vdda (PMOS, or an NMOS gate boosted above its drain) at
+       ss_cold: the select device's gate sits at the follower's level, so it
+       drops 26 to 56 mV with the signal, an FD at vdda pinches the transfer
+       gate, and a boost needs 4.1 to 4.5 V on a 3.3 V oxide.
+     - 30 to 60 LSB of bow against the 8 LSB linearity row; image lag near
+       10 LSB
+     - The flushed reset, whose level is about one threshold below the sel
+       and tx high level.
+     - SELECT_COVERAGE
+   * - H2
+     - The level table gave the column line 0.75 V after reset and 0.25 V at
+       the low-gain full scale, under the load's floor; a reset referenced to
+       it left FD below the pinning voltage after five times full scale.
+     - colload_margin fails; the dark row after over-exposure reads about
+       136 LSB
+     - The table follows the flushed reset (about 1.0 V and 0.5 V at
+       ss_cold); FD stays above the pinning voltage plus 0.1 V after five
+       times full scale.
+     - FD_COVERAGE
+   * - H3
+     - Switching the gain in the previous row's last phase: code-out lasts
+       20 ns with the amplifier released, and the first row after reset has
+       no previous row.
+     - the crossing stays at 40 to 44 counts
+     - The gain stays latched at start and a row whose range changed gets a
+       75-count settling phase; reset leaves the high range.
+     - Rows ``reset_window_gain_down`` and ``reset_window_gain_up``; the
+       logic's bench.
+   * - H4
+     - A bias filter below the CDS band (time constant near 1 us) started
+       from 0 V with the benches' start.
+     - the first rows' gates move 8.8 mV across a dark row (about 72 LSB)
+     - A MOS switch across each filter resistor, closed from reset until the
+       logic's first start; the filters sized from the noise with the
+       resistor's own noise.
+     - Row ``steady_rows``; each filtered gate's spread over the crossings
+       (``gate_*_drift_uv``) in the conversion and overexposure benches.

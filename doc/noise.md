@@ -9,7 +9,7 @@ Before the filters, more than half of the analog noise came from the reference d
 | Gate | Filter | Bypass | Sized by |
 |---|---|---|---|
 | amplifier load (pbias_amp_f, XMp) | rhigh of about 2 MOhm, 1 pF cap_cmim to vdda | hv PMOS across the resistor, with a half-width dummy | the bias diode must settle the capacitor while bypassed at start-up |
-| column load sink (shift_f, XMsink) | rhigh of about 2 MOhm, 2 pF cap_cmim to vss | hv NMOS across the resistor, with a half-width dummy | the sink passes its gate's noise to col nearly 1:1, so the resistor's own noise sets R C^2 |
+| column load sink (shift_f, XMsink) | rhigh of about 2 MOhm, 3 pF cap_cmim to vss | hv NMOS across the resistor, with a half-width dummy | the sink passes its gate's noise to col nearly 1:1, so the resistor's own noise sets R C^2 |
 | comparator first-stage sink (ibias_cmp_f, XMsink1) | 1 pF cap_cmim to vss, sampled | lv NMOS, closed in every auto-zero, with a half-width dummy | the sampled level and its kT/C are frozen over the row and cancel in CDS |
 
 The resistor's own noise in the band falls as 1/(R C^2), so the capacitors were sized from the noise estimate and the resistors from the 2 to 4 us time constants that the start-up allows. The amplifier and load filters are bypassed from reset until the logic's first start (`bias_bypass`), so they start settled. The comparator's gate is not filtered by a resistor, because the first stage's swing couples into it through the sink's overlap (see `doc/failures/comparator-bias-filter.md`).
