@@ -3,20 +3,24 @@ Column load headroom
 .include photodiode.inc
 .param iref=1.375u
 
-* Reset a pixel on its own load as the pixel bench does. The low-gain full
-* scale lies 500 mV below the column line's reset level.
+* Reset a pixel on its own load as the pixel bench does, a shutter and then
+* a row's flushed reset. The low-gain full scale lies 500 mV below the column
+* line's reset level.
 Vpixel vdda_pixel 0 PWL(0 0 2n {vdd})
 Vsel sel_drive 0 PWL(0 0 5n 0 6n {vdd})
-Vrst rst_drive 0 PWL(0 0 5n 0 6n {vdd} 205n {vdd} 206n 0)
-Vtx tx_drive 0 PWL(0 0 2n {vdd} 255n {vdd} 256n 0)
+Vrst rst_drive 0 PWL(0 0 5n 0 6n {vdd} 240n {vdd} 241n 0 340n 0 341n {vdd} 480n {vdd} 481n 0)
+Vrd rd_drive 0 PWL(0 0 2n {vdd} 100n {vdd} 101n 0 120n 0 121n {vdd} 340n {vdd} 341n 0 360n 0 361n {vdd})
+Vtx tx_drive 0 PWL(0 0 2n {vdd} 290n {vdd} 291n 0)
 Rsel sel_drive sel 2k
 Csel sel 0 2p
 Rrst rst_drive rst 2k
 Crst rst 0 2p
+Rrd rd_drive rd 2k
+Crd rd 0 2p
 Rtx tx_drive tx 2k
 Ctx tx 0 2p
 Xpd pd 0 photodiode
-Xpixel vdda_pixel pd tx rst sel col_pixel 0 pixel
+Xpixel vdda_pixel pd tx rst rd sel col_pixel 0 pixel
 Xload_pixel col_pixel ib_pixel vdda_pixel 0 colload
 Iref_pixel vdda_pixel ib_pixel PWL(0 0 2n {iref})
 Rref_pixel vdda_pixel ib_pixel 1G
@@ -37,7 +41,7 @@ save v(col_pixel) v(col) v(xload.mid) i(vcol) i(vdda) @n.xload.xmsink.nsg13_hv_n
 tran 1n 3400n uic
 
 * find the low-gain full scale
-meas tran col_reset_v find v(col_pixel) at=400n
+meas tran col_reset_v find v(col_pixel) at=675n
 let fullscale_col_v = col_reset_v - 0.5
 set fullscale = "$&fullscale_col_v"
 

@@ -7,28 +7,30 @@
 .include references.inc
 
 * column and its 1536-row column line
-Xcol vdda vddl vddd vdd_ramp 0 pd tx rst sel ibias_load ibias_amp ibias_cmp iramp vramp0
+Xcol vdda vddl vddd vdd_ramp 0 pd tx rst rd sel ibias_load ibias_amp ibias_cmp iramp vramp0
 + az_amp_d az_cmp_d ramp_rst_d gain_d cmp col ramp column mm_pixel={mm_pixel} mm_ramp={mm_ramp}
 Ccol col 0 2p
 
 * photodiode
 Xpd pd 0 photodiode
 
-* Start the floating diffusion between its reset levels at the corners, so the
-* column line never jumps by its whole reset level.
-* The kit's capacitor holds its charge on an inner node behind 55 mOhm.
-.ic v(xcol.xpixel.fd)=2.5 v(xcol.xpixel.xcfd.1)=2.5
-
 * Start-up shutter. rst and tx are held high while the ramp's mirror charges,
-* and tx falls 50 ns after rst, so the photodiode starts the first row in the
-* state that a dark transfer leaves. From the uic start, with pd at 0 V, the
-* first dark row read 24 LSB above the next ones.
-Vshutter_rst shutter_rst_src 0 pwl(0 0 50n 0 50.3n {vddl} 1u {vddl} 1.0003u 0)
+* and tx falls 50 ns after rst, so the photodiode is empty. From the uic
+* start, with pd at 0 V, the first dark row read 24 LSB above the next ones.
+* The shutter then resets, with the reset drain pulled low, and transfers
+* once more as a dark row does, because the charge that the photodiode keeps
+* follows the floating diffusion's level when tx closes.
+Vshutter_rst shutter_rst_src 0 pwl(0 0 50n 0 50.3n {vddl} 1u {vddl} 1.0003u 0 1.3u 0 1.3003u {vddl} 1.44u {vddl} 1.4403u 0)
 Rshutter_rst shutter_rst_src shutter_rst 1k
-Vshutter_tx shutter_tx_src 0 pwl(0 0 50n 0 50.3n {vddl} 1.05u {vddl} 1.0503u 0)
+Vshutter_tx shutter_tx_src 0 pwl(0 0 50n 0 50.3n {vddl} 1.05u {vddl} 1.0503u 0 1.64u 0 1.6403u {vddl} 1.84u {vddl} 1.8403u 0)
 Rshutter_tx shutter_tx_src shutter_tx 1k
+Vshutter_flush shutter_flush_src 0 pwl(0 0 1.3u 0 1.3003u {vddl} 1.32u {vddl} 1.3203u 0)
+Rshutter_flush shutter_flush_src shutter_flush 1k
 Xshutter_rst rst_request px_rst_d shutter_rst vddd 0 sg13g2_or2_1
 Xshutter_tx tx_request px_tx_d shutter_tx vddd 0 sg13g2_or2_1
+
+* invert the flush requests, so the reset drain is low while one is high
+Xshutter_flush rd_request px_flush_d shutter_flush vddd 0 sg13g2_nor2_1
 
 * logic in Icarus, clock inside; the first node of each list is the top bit
 Vrst_n rst_n_a 0 pwl(0 0 20n 0 20.3n {vddl})
@@ -53,6 +55,7 @@ Cphase_bypass bias_bypass_d 0 2f
 * row driver into a 2048-pixel row line
 Xrow_rst rst_request rst vddd vrow row_driver
 Xrow_tx tx_request tx vddd vrow row_driver
+Xrow_rd rd_request rd vddd vrow row_driver
 Vsel sel_src 0 pwl(0 0 10n 0 10.5n {vdd})
 Rsel1 sel_src sel_mid 1.6k
 Csel1 sel_mid 0 2.5p

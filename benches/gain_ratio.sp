@@ -13,4 +13,4 @@ Ipd xpd.well 0 pwl(0 0
 + 2.56u 0 2.5605u {0.9*q_fs/200n} 2.76u {0.9*q_fs/200n} 2.7605u 0
 + 8.56u 0 8.5605u {3.6*q_fs/200n} 8.76u {3.6*q_fs/200n} 8.7605u 0)
 
-.csparam tstop=14.2u tlast=10.15u
+.csparam tstop=14.4u tlast=10.15u

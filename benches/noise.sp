@@ -26,7 +26,7 @@ Vrst rst 0 {vdd}
 Vtx tx 0 0
 Vsel sel 0 {vdd}
 
-Xcol vdda vddl vddd vdd_ramp 0 pd tx rst sel ibias_load ibias_amp ibias_cmp iramp vramp0
+Xcol vdda vddl vddd vdd_ramp 0 pd tx rst vdda sel ibias_load ibias_amp ibias_cmp iramp vramp0
 + az_amp_d az_cmp_d ramp_rst_d gain_d cmp col ramp column mm_pixel={mm_pixel} mm_ramp={mm_ramp}
 Ccol col 0 2p
 Xpd pd 0 photodiode

@@ -2,9 +2,8 @@
 
 * reference values, and the charge of a high-gain full scale
 * iramp_ref gives 488 uV per count at tt into C_ramp and the column's Cr.
-* q_fs moves the column line by 125 mV at tt (C_FD 32.1 fF, follower gain 0.851).
 .param ib_load=1.375u ib_amp=1u ib_cmp=1u iramp_ref=0.537u vramp0_ref=1.8
-.param q_fs=4.727f
+.include charge.inc
 
 * supplies through their source impedance
 Vdda vdda_src 0 {vdd}

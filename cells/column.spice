@@ -1,9 +1,9 @@
 * Image-sensor column
-.subckt column vdda vddl vddd vdd_ramp vss pd tx rst sel ibias_load ibias_amp ibias_cmp iramp vramp0
+.subckt column vdda vddl vddd vdd_ramp vss pd tx rst rd sel ibias_load ibias_amp ibias_cmp iramp vramp0
 + az_amp_d az_cmp_d ramp_rst_d gain_d cmp col ramp mm_pixel=1 mm_ramp=1
 
 * signal path
-Xpixel vdda pd tx rst sel col vss pixel mm=mm_pixel
+Xpixel vdda pd tx rst rd sel col vss pixel mm=mm_pixel
 Xload col ibias_load vdda vss colload
 Xcore col ramp az_amp az_amp_b gain gain_b az_cmp az_cmp_b ibias_amp pbias_amp pbias_amp ibias_cmp ibias_cmp cmp_raw vdda vddl vss core
 Xramp iramp vramp0 ramp_rst ramp_rst_b ramp vdd_ramp vss ramp mm=mm_ramp

@@ -24,9 +24,11 @@ module column_logic #(
 
     // Phase lengths in clock counts. The pixel reset starts with its drain
     // pulled low for FLUSH_COUNTS, so that fd resets from the same level
-    // whatever the previous row left. rst feeds through to fd, so the pixel
-    // reset is short (100 ns settles fd) and the line settles for 200 ns with
-    // the amplifier in reset. The ramp then falls while the comparator is in
+    // whatever the previous row left. The flush is short and the reset long,
+    // because fd follows the column line through the follower's gate while
+    // it recharges, and the line needs time to come back from a bright row.
+    // rst feeds through to fd, so the line then settles for 200 ns with the
+    // amplifier in reset. The ramp then falls while the comparator is in
     // auto-zero. The comparator is released first and the ramp returns 8 ns
     // later, both while the amplifier is still in reset: the ramp's fall
     // drives x, out and g, and through Cin the column line, and its return
@@ -34,7 +36,7 @@ module column_logic #(
     // amplifier samples it, 40 ns before the reset ramp. The code is out in
     // 5 counts.
     localparam int GAIN_SETTLE_COUNTS = 75;
-    localparam int RESET_COUNTS       = 25;
+    localparam int RESET_COUNTS       = 35;
     localparam int SETTLE_COUNTS      = 50;
     localparam int RELEASE_COUNTS     = 65;
     localparam int RESET_RAMP_COUNTS  = 64;
@@ -45,7 +47,7 @@ module column_logic #(
     // Release and transfer timing within their phases: the comparator is
     // released as the release phase starts, the ramp returns 2 counts and
     // the amplifier is released 55 counts into it.
-    localparam int FLUSH_COUNTS   = 10;
+    localparam int FLUSH_COUNTS   = 5;
     localparam int RAMP_RETURN    = 2;
     localparam int AZ_AMP_RELEASE = 55;
     localparam int TX_START       = 10;

@@ -7,7 +7,8 @@ module column_logic_tb;
     localparam int FALL_COUNTS = 42;
     localparam int NEVER       = -1;
     localparam int GAIN_SETTLE = 75;
-    localparam int FLUSH       = 10;
+    localparam int FLUSH       = 5;
+    localparam int RESET       = 35;
 
     logic        clk = 1'b0;
     logic        rst_n;
@@ -180,9 +181,9 @@ module column_logic_tb;
     endtask
 
     task automatic check_phases();
-        check(px_rst_fall - px_rst_rise == 25, "px_rst high 25 counts");
+        check(px_rst_fall - px_rst_rise == RESET, $sformatf("px_rst high %0d counts", RESET));
         check(px_flush_rise == px_rst_rise, "px_flush rises with px_rst");
-        check(px_flush_fall - px_flush_rise == FLUSH, "px_flush high 10 counts");
+        check(px_flush_fall - px_flush_rise == FLUSH, $sformatf("px_flush high %0d counts", FLUSH));
         check(ramp_fall[0] - px_rst_fall == 50, "ramp released 50 counts after px_rst falls");
         check(az_cmp_fall - ramp_fall[0] == FALL_COUNTS, "az_cmp released after the auto-zero fall");
         check(az_cmp_fall - px_rst_fall == 50 + FALL_COUNTS, "px_rst falls 50 counts plus the fall before az_cmp");
@@ -234,7 +235,7 @@ module column_logic_tb;
         second_valid = cycle;
         @(negedge clk);
         start = 1'b0;
-        check(second_valid - first_valid == 1490, "second row starts one clock after the first ends");
+        check(second_valid - first_valid == RESET + 1465, "second row starts one clock after the first ends");
         check($signed(first_code) == 400 && $signed(code) == 400,
               $sformatf("back-to-back codes %0d and %0d, expected 400", $signed(first_code), $signed(code)));
         wait (!valid);
