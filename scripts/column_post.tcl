@@ -84,6 +84,14 @@ proc rows {table {allow_over 0}} {
         set reset_level [sample $table col [expr {$reset_start + 63 * $period}]]
         set signal_level [sample $table col [expr {$signal_start - 2 * $period}]]
         dict set row col_step [expr {$reset_level - $signal_level}]
+        dict set row reset_level $reset_level
+
+        # column line's change between the comparator's two flips
+        if {[dict exists $row code]} {
+            set reset_flip [expr {$reset_start + [dict get $row reset_count] * $period}]
+            set signal_flip [expr {$signal_start + ([dict get $row reset_count] + [dict get $row code]) * $period}]
+            dict set row col_change [measure::change $times [measure::column $table col] $reset_flip $signal_flip]
+        }
 
         # ramp slope over the counts that this row converts
         if {[dict exists $row code]} {
@@ -161,6 +169,8 @@ proc conversion {table} {
     figure slope_uv_per_count [expr {1e6 * $slope}]
     figure full_scale_mv [expr {1e3 * 1024 * $slope / $gain_high}]
     figure col_step_mv [expr {1e3 * [dict get $mid col_step]}]
+    figure dark_col_change_uv [expr {1e6 * [dict get $dark col_change]}]
+    figure dark_col_change_lsb [expr {abs([dict get $dark col_change]) / $lsb_high}]
 }
 
 # Report the end-point linearity of rows at rising levels
@@ -279,6 +289,40 @@ proc overexposure {table} {
     figure clamp_step_mv [expr {1e3 * ([sample $table amp_out $end] - [sample $table amp_out $start])}]
 }
 
+# Report a half-scale row after bright rows against the same row after a dark row
+#
+# The rows are low-gain dark, low gain at the high-gain half-scale charge,
+# three low-gain rows at 90 % of their range, high-gain half scale, high-gain
+# dark and high-gain half scale again. The ratio of the two ranges' codes per
+# charge comes from the rows that carry the half-scale charge.
+proc history {table} {
+    set found [rows $table]
+    if {[llength $found] != 8} {
+        fail "history needs eight rows, found [llength $found]"
+    }
+    lassign $found low_dark low_half bright1 bright2 bright3 after_bright high_dark after_dark
+    foreach row [list $bright1 $bright2 $bright3] {
+        if {[dict get $row col_step] < 0.3} {
+            fail "a bright row moves the column by only [dict get $row col_step] V"
+        }
+    }
+    set bright_shift [expr {[dict get $after_bright reset_level] - [dict get $after_dark reset_level]}]
+    set code_shift [expr {[dict get $after_bright code_interpolated] - [dict get $after_dark code_interpolated]}]
+    figure col_reset_shift_mv [expr {1e3 * abs($bright_shift)}]
+    figure code_shift_lsb [expr {abs($code_shift)}]
+    figure col_reset_bright_v [dict get $after_bright reset_level]
+    figure col_reset_dark_v [dict get $after_dark reset_level]
+    figure code_after_bright [dict get $after_bright code_interpolated]
+    figure code_after_dark [dict get $after_dark code_interpolated]
+    figure code_dark_high [dict get $high_dark code_interpolated]
+    figure code_dark_low [dict get $low_dark code_interpolated]
+    figure code_ratio [measure::code_ratio [dict get $after_dark code_interpolated] [dict get $high_dark code_interpolated] \
+        [dict get $low_half code_interpolated] [dict get $low_dark code_interpolated]]
+    foreach row [list $bright1 $bright2 $bright3] {
+        figure code_bright [dict get $row code]
+    }
+}
+
 # Report the read noise at the floating diffusion from a .noise run's folder
 #
 # The dark row's two crossings lie 214 counts apart: the rest of the reset ramp
@@ -326,8 +370,8 @@ proc noise {folder} {
     figure ramp_sink_uv [expr {1e6 * $sink_rms}]
 }
 
-set usage "usage: column_post.tcl conversion|linearity|gain_ratio|fpn|full_scale|overexposure|noise FOLDER"
-if {[llength $argv] != 2 || [lindex $argv 0] ni {conversion linearity gain_ratio fpn full_scale overexposure noise}} {
+set usage "usage: column_post.tcl conversion|linearity|gain_ratio|fpn|full_scale|overexposure|history|noise FOLDER"
+if {[llength $argv] != 2 || [lindex $argv 0] ni {conversion linearity gain_ratio fpn full_scale overexposure history noise}} {
     fail $usage
 }
 foreach name {SIGNOFF_VDDL SIGNOFF_TEMP} {

@@ -4,7 +4,7 @@ package require Tcl 8.6
 
 namespace eval measure {
     namespace export read_table column edges row_codes logged_codes endpoint_inl cds_noise kt_over_c ramp_noise
-    namespace export extent overshoot ring
+    namespace export extent overshoot ring change code_ratio
 }
 
 # Read a table written by ngspice wrdata with wr_vecnames and wr_singlescale
@@ -360,4 +360,39 @@ proc measure::sample {times values time} {
         return $v1
     }
     return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+}
+
+# Give the change of a waveform from one time to a later one
+proc measure::change {times values from to} {
+    if {[llength $times] != [llength $values]} {
+        error "measure: [llength $times] times against [llength $values] values"
+    }
+    if {![string is double -strict $from] || ![string is double -strict $to] || !($to > $from)} {
+        error "measure: a change needs a time after '$from', not '$to'"
+    }
+    set levels {}
+    foreach time [list $from $to] {
+        if {[catch {sample $times $values $time} value] || ![string is double -strict $value] || $value != $value} {
+            error "measure: no level at $time s ($value)"
+        }
+        lappend levels $value
+    }
+    return [expr {[lindex $levels 1] - [lindex $levels 0]}]
+}
+
+# Give the ratio of two ranges' codes per charge
+#
+# Each range converts the same charge once and a dark row once, so the ratio
+# is that of the two codes less their dark codes.
+proc measure::code_ratio {high high_dark low low_dark} {
+    foreach code [list $high $high_dark $low $low_dark] {
+        if {![string is double -strict $code] || $code != $code} {
+            error "measure: code '$code' is not a number"
+        }
+    }
+    set low_signal [expr {double($low) - $low_dark}]
+    if {$low_signal == 0} {
+        error "measure: the low range's code equals its dark code"
+    }
+    return [expr {(double($high) - $high_dark) / $low_signal}]
 }

@@ -303,9 +303,46 @@ test ring-3 {a ring that keeps its amplitude gives 100} -body {
     near [measure::ring $times $values -50e-9 1.825e-6] 100 0.5
 } -result 1
 
+test change-1 {a ramp's change between two times is its slope times the interval} -body {
+    set times {0 1e-6 2e-6 3e-6 4e-6}
+    set values {1.0 1.5 2.0 2.5 3.0}
+    list [format %.4f [measure::change $times $values 0.5e-6 2.5e-6]] \
+        [format %.4f [measure::change $times [lreverse $values] 0.5e-6 2.5e-6]]
+} -result {1.0000 -1.0000}
+
+test change-2 {an end before the start fails} -body {
+    measure::change {0 1 2} {0 1 2} 1.5 0.5
+} -returnCodes error -match glob -result {*needs a time after*}
+
+test change-3 {a garbled time fails} -body {
+    measure::change {0 1 2} {0 1 2} 0.5 1.5x
+} -returnCodes error -match glob -result {*needs a time after*}
+
+test change-4 {a time outside the waveform fails} -body {
+    measure::change {0 1 2} {0 1 2} 0.5 2.5
+} -returnCodes error -match glob -result {*no level at 2.5 s (measure: no sample at*}
+
+test change-5 {a garbled value fails} -body {
+    measure::change {0 1 2} {0 nan 2} 0.5 1.5
+} -returnCodes error -match glob -result {*no level at 0.5 s*}
+
+test ratio-1 {each range's dark code is taken off its own code} -body {
+    list [format %.4f [measure::code_ratio 515 3 126 -2]] [format %.4f [measure::code_ratio 509 -3 130 2]]
+} -result {4.0000 4.0000}
+
+test ratio-2 {a low range that gives its dark code fails} -body {
+    measure::code_ratio 515 3 2 2
+} -returnCodes error -match glob -result {*equals its dark code*}
+
+test ratio-3 {a garbled code fails} -body {
+    measure::code_ratio 515 3 12x6 -2
+} -returnCodes error -match glob -result {*is not a number*}
+
 # Write a run of the row benches: rows.txt as the column include writes it and
 # the logic's code lines in run.log. Each row is a dict of reset and code
-# counts (code empty for a row that never crosses), col step, over and x.
+# counts (code empty for a row that never crosses), col step, over and x, and
+# optionally the column line's reset level and its creep per count after the
+# transfer.
 proc column_run {folder rows} {
     set period 4e-9
     set length 1500
@@ -352,8 +389,13 @@ proc column_run {folder rows} {
             if {$code eq "" && $count >= 1465} {
                 set cmp 0.0
             }
+            set level [expr {[dict exists $row level] ? [dict get $row level] : 1.5}]
+            set col $level
             if {$count >= 241} {
-                set col [expr {1.5 - [dict get $row step]}]
+                set col [expr {$level - [dict get $row step]}]
+            }
+            if {[dict exists $row creep] && $count >= 300} {
+                set col [expr {$col + [dict get $row creep] * ($count - 300)}]
             }
             if {$count >= 371 && $count < 1459} {
                 set ramp [expr {1.8 - 0.5e-3 * ($count - 371)}]
@@ -447,6 +489,39 @@ test post-5 {a full-scale row over the range keeps its flag and its slope} -body
     set found [figures [post full_scale $folder]]
     list [dict get $found over_flag] [format %.1f [dict get $found full_scale_mv]] [dict exists $found code_full]
 } -result {1 128.0 0}
+
+test post-6 {the dark row's column change between its flips keeps its sign, and its size in LSB} -body {
+    set mid [dict replace $dark code 500 step 0.0625]
+    lmap creep {1e-6 -1e-6} {
+        set folder [column_run [makeDirectory creep_run_$creep] [list [dict replace $dark code 0 creep $creep] $mid]]
+        set found [figures [post conversion $folder]]
+        list [format %.1f [dict get $found dark_col_change_uv]] [format %.3f [dict get $found dark_col_change_lsb]]
+    }
+} -result {{103.0 0.844} {-103.0 0.844}}
+
+# Eight rows of the history run, with the half-scale row after the bright rows
+# a little off the same row after the dark row
+proc history_rows {shift level} {
+    global dark
+    set bright [dict replace $dark code 920 step 0.45]
+    list [dict replace $dark code -2] [dict replace $dark code 126 step 0.03] $bright $bright $bright \
+        [dict replace $dark code [expr {515 + $shift}] step 0.0625 level $level] [dict replace $dark code 3] \
+        [dict replace $dark code 515 step 0.0625]
+}
+
+test post-7 {the history run gives the shifts after bright rows either way, and the code ratio} -body {
+    lmap {shift level} {0.5 1.497 -0.75 1.504} {
+        set folder [column_run [makeDirectory history_run_$shift] [history_rows $shift $level]]
+        set found [figures [post history $folder]]
+        list [format %.2f [dict get $found code_shift_lsb]] [format %.3f [dict get $found col_reset_shift_mv]] \
+            [format %.4f [dict get $found code_ratio]]
+    }
+} -result {{0.50 3.000 4.0000} {0.75 4.000 4.0000}}
+
+test post-8 {a history run without its eight rows fails} -body {
+    set folder [column_run [makeDirectory history_short_run] [lrange [history_rows 0 1.5] 0 6]]
+    post history $folder
+} -returnCodes error -match glob -result {*needs eight rows, found 7*}
 
 # cleanupTests clears the counts, so keep the failures for the exit code
 set failures $::tcltest::numTests(Failed)
