@@ -17,7 +17,9 @@ The capacitors of the amplifier (Cin = 4 Cu, Cf = 1 Cu) and of the summing node 
 
 The column load is a cascoded NMOS sink whose cascode gate sits a poly-resistor drop (rppd, about 290 kOhm at the 1.375 uA reference) above the sink's gate, so its headroom no longer depends on vdda. The pixel's transfer gate has no diffusion of its own on the photodiode side, because a pinned photodiode forms that side. A kit junction there held charge that followed the floating diffusion's level and gave 0.3% image lag.
 
-The logic resets the pixel for 25 counts and lets the column line settle for 50 counts before the ramp's 42-count fall in auto-zero. The comparator is released first and the ramp returns to its start 2 counts later, both with the amplifier still in reset, because the fall drags the amplifier's virtual ground and, through Cin, the column line, and the return steps them (doc/attempts/col-settle.md). The amplifier samples the line 53 counts after the return, and the reset ramp begins 10 counts later. The transfer takes 150 counts, the signal ramp 1088 and the code is out in 5, so a row takes 1489 counts (5.96 us) from the pixel reset to the end of valid, within the benches' 6 us row period. At start-up the row benches hold rst and tx high while the ramp's mirror charges, so the first row starts in the state that a dark transfer leaves.
+The pixel's reset device has its drain on a row line of its own, rd. The logic's px_flush pulls rd low for the first 5 counts of the 35-count pixel reset while rst is on, so the floating diffusion is set to the line's low level whatever the previous row left, and then soft-resets from there to about 2.01 V at ss_cold. rst and its drain both at vdda had left the reset level dependent on the previous row's signal by up to 30 LSB (`doc/failures/soft-reset-memory.md`). The row benches drive rd as they drive rst and tx, through a level shifter, inverters on vrow and the RC of a 2048-pixel row line, with a kit NOR gate in front that inverts px_flush.
+
+The logic lets the column line settle for 50 counts after the pixel reset before the ramp's 42-count fall in auto-zero. The comparator is released first and the ramp returns to its start 2 counts later, both with the amplifier still in reset, because the fall drags the amplifier's virtual ground and, through Cin, the column line, and the return steps them (doc/attempts/col-settle.md). The amplifier samples the line 53 counts after the return, and the reset ramp begins 10 counts later. The transfer takes 150 counts, the signal ramp 1088 and the code is out in 5, so a row takes 1499 counts (6.00 us) from the pixel reset to the end of valid, within the benches' 6 us row period, and 1574 counts when its gain range differs from the previous row's. At start-up the row benches hold rst and tx high while the ramp's mirror charges, then reset with rd pulled low and transfer once, so the first row starts in the state that a dark row leaves, with the floating diffusion below its reset level at every corner.
 
 ## Layout
 
@@ -66,9 +68,28 @@ Three rows that the first drawn core missed now hold on it, and `doc/attempts/` 
 
 Column power is taken from vdda, with the three bench references, and from vddl. The kit buffers on vddd that drive the phases are left out. The read noise is an estimate from `.noise`, because ngspice has no periodic noise analysis and its devices are silent in a transient. The column's noise is taken in the hold state and weighted by the CDS transfer over the 214 counts between the two crossings. To that are added the quantization of both counts and the ramp's own noise, which CDS does not cancel because the ramp is reset between its two ramps: two kT/C samples of the ramp's capacitance, taken from the integrated reset noise of a copy of the ramp on its column's load, and its sink's noise current integrated over the 32 counts to a dark crossing in each ramp. At ss_hot one operating point of the noise deck converged only through ngspice's transient fallback, and the bench prints how far out and the first stage sit from their reset-state levels there.
 
-The dark code is 0 at tt and between -2 and 0 over the corners. In a low-gain row after a high-gain row, the gain switches' step at the row's start drives the comparator's auto-zero loop, which settles with a time constant near 100 ns at ss_hot, so that row's reset crossing comes at 39 to 44 counts (34 to 36 with the earlier phases, whose comparator was released 100 ns later in the row). It stays inside the 64-count reset ramp, which leaves the signal ramp at least 1024 counts after it, and CDS cancels it; the reset_window row judges rows of one gain. The first row after a cold start read 24 LSB in the first column, because the photodiode started empty at 0 V, so the row benches now start with a shutter that leaves the photodiode as a dark transfer does. The full-scale bench converts 100% of the nominal full scale (125 mV on col) at tt to code 1038, because the extracted ramp runs 1.6% slow. The ramp slope follows the cap_cmim corner, and the array trims its shared ramp.
+The dark code is 0 at tt and between -2 and 0 over the corners. In a low-gain row after a high-gain row, the gain switches' step at the row's start drives the comparator's auto-zero loop, which settles with a time constant near 100 ns at ss_hot, so that row's reset crossing comes at 39 to 44 counts (34 to 36 with the earlier phases, whose comparator was released 100 ns later in the row). It stays inside the 64-count reset ramp, which leaves the signal ramp at least 1024 counts after it, and CDS cancels it; the reset_window row judges rows of one gain. The first row after a cold start read 24 LSB in the first column, because the photodiode started empty at 0 V, so the row benches now start with a shutter that ends as a dark row does. The full-scale bench converts 100% of the nominal full scale (125 mV on col) at tt to code 1038, because the extracted ramp runs 1.6% slow. The ramp slope follows the cap_cmim corner, and the array trims its shared ramp.
 
 The whole of `bash .ci/run` in a fresh clone, with every bench at the four corners, the 30-sample mismatch run at tt and both configurations, took 6 min 19 s on 8 cores, with nothing else running.
+
+### Flushed reset
+
+The figures of the flushed reset come from `signoff sim` of each bench at the four corners on a copy of `signoff/column.toml` without the core's `layout` key, so the core is simulated from its schematic, because the drawn core's ports do not match its schematic yet. They are not yet from the CI run of the table above.
+
+| Figure | Bench | tt | ss_cold | ss_hot | ff_hot | Limit |
+|---|---|---|---|---|---|---|
+| Floating diffusion after reset | pixel | 2.368 V | 2.010 V | 2.075 V | 2.738 V | |
+| Floating diffusion above the pinning voltage after five times full scale | pixel | 632 mV | 328 mV | 394 mV | 941 mV | 100 mV |
+| Select device's drop at the reset level, at 85% of full scale | pixel | 5.96, 5.37 mV | 4.64, 4.27 mV | 8.11, 7.33 mV | 7.95, 7.00 mV | |
+| Column-load margin at the low-gain full scale | colload | 164.9 mV | 171.2 mV | 143.4 mV | 121.9 mV | 50 mV |
+| Dark row's column change between its two crossings | conversion | 0.026 LSB | 0.078 LSB | 0.063 LSB | 0.067 LSB | 0.25 LSB |
+| Half-scale code after three low-gain rows at 90% against after a dark row | history | 0.009 LSB | 0.22 LSB | 0.0005 LSB | 0.057 LSB | 1 LSB |
+| Column line's reset level in the same two rows | history | 15.2 mV | 11.7 mV | 16.3 mV | 20.3 mV | 5 mV, pending |
+| Gain ratio from the codes of equal charge, dark codes taken off | history | 4.001 | 4.003 | 4.009 | 4.002 | 4.00 ± 2% |
+| Dark row after five times full scale against the dark row before | overexposure | 0.007 LSB | 0.33 LSB | 0.13 LSB | 0.18 LSB | 1 LSB |
+| First two dark rows after start-up | overexposure | 0.004 LSB | 0.004 LSB | 0.006 LSB | 0.013 LSB | 1 LSB |
+
+The half-scale code after bright rows agrees with the same row after a dark row, where the soft reset had left 30 LSB at ss_cold. The column line's reset level still sits 12 to 20 mV higher after the bright rows, because the follower's gate lifts the floating diffusion while the line comes back from the bright row's level, and the row `history_col_reset` stays on the pending list (`doc/attempts/history-col-reset.md`). A row's code follows the previous row's signal by at most 0.22 LSB, so the row benches put no signal row ahead of their measured rows. The over-exposure and history benches set their own history.
 
 ### Mismatch
 
