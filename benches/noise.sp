@@ -26,7 +26,7 @@ Vrst rst 0 {vdd}
 Vtx tx 0 0
 Vsel sel 0 {vdd}
 
-Xcol vdda vddl vddd 0 pd tx rst sel ibias_load ibias_amp ibias_cmp
+Xcol vdda vddl vddd 0 pd tx rst vdda sel ibias_load ibias_amp ibias_cmp
 + az_amp_d az_cmp_d gain_d bias_bypass_d cmp col ramp column mm_pixel={mm_pixel}
 Ccol col 0 2p
 Vbypass bias_bypass_d 0 0

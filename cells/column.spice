@@ -1,9 +1,9 @@
 * Image-sensor column
-.subckt column vdda vddl vddd vss pd tx rst sel ibias_load ibias_amp ibias_cmp
+.subckt column vdda vddl vddd vss pd tx rst rd sel ibias_load ibias_amp ibias_cmp
 + az_amp_d az_cmp_d gain_d bias_bypass_d cmp col ramp mm_pixel=1
 
 * signal path
-Xpixel vdda pd tx rst sel col vss pixel mm=mm_pixel
+Xpixel vdda pd tx rst rd sel col vss pixel mm=mm_pixel
 Xload col ibias_load bypass bypass_b vdda vss colload
 Xcore col ramp az_amp az_amp_b gain gain_b az_cmp az_cmp_b ibias_amp pbias_amp pbias_amp_f ibias_cmp ibias_cmp_f
 + cmp_raw vdda vddl vss core
