@@ -7,7 +7,7 @@ Xpixel vdda pd tx rst rd sel col vss pixel mm=mm_pixel
 Xload col ibias_load bypass bypass_b vdda vss colload
 Xcore col ramp az_amp az_amp_b gain gain_b az_cmp az_cmp_b ibias_amp pbias_amp pbias_amp_f ibias_cmp ibias_cmp_f
 + cmp_raw vdda vddl vss core
-Xfilter pbias_amp pbias_amp_f ibias_cmp ibias_cmp_f bypass bypass_b az_cmp az_cmp_b vdda vss biasfilter
+Xfilter pbias_amp pbias_amp_f ibias_cmp ibias_cmp_f az_amp az_amp_b az_cmp az_cmp_b vdda vss biasfilter
 
 * phase buffers on the logic supply
 Xbuf_az_amp az_amp_l az_amp_d vddd vss sg13g2_buf_1

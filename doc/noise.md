@@ -8,11 +8,13 @@ Before the filters, more than half of the analog noise came from the reference d
 
 | Gate | Filter | Bypass | Sized by |
 |---|---|---|---|
-| amplifier load (pbias_amp_f, XMp) | rhigh of about 2 MOhm, 1 pF cap_cmim to vdda | hv PMOS across the resistor, with a half-width dummy | the bias diode must settle the capacitor while bypassed at start-up |
-| column load sink (shift_f, XMsink) | rhigh of about 2 MOhm, 3 pF cap_cmim to vss | hv NMOS across the resistor, with a half-width dummy | the sink passes its gate's noise to col nearly 1:1, so the resistor's own noise sets R C^2 |
-| comparator first-stage sink (ibias_cmp_f, XMsink1) | 1 pF cap_cmim to vss, sampled | lv NMOS, closed in every auto-zero, with a half-width dummy | the sampled level and its kT/C are frozen over the row and cancel in CDS |
+| amplifier load (pbias_amp_f, XMp) | rhigh of about 2 MOhm, 1 pF cap_cmim to vdda | hv PMOS across the resistor, closed while az_amp is high, with a half-width dummy | the bias diode settles the capacitor through the switch within each reset phase |
+| column load sink (shift_f, XMsink) | rhigh of about 3 MOhm, 2 pF cap_cmim to vss | hv NMOS across the resistor, closed from reset until the first start, with a half-width dummy | the sink passes its gate's noise to col nearly 1:1, so the resistor's own noise sets R C^2; the reference must charge the capacitor before the first start |
+| comparator first-stage sink (ibias_cmp_f, XMsink1) | 1 pF cap_cmim to vss, sampled | lv NMOS, closed while az_cmp is high, with a half-width dummy | the sampled level and its kT/C are frozen over the row and cancel in CDS |
 
-The resistor's own noise in the band falls as 1/(R C^2), so the capacitors were sized from the noise estimate and the resistors from the 2 to 4 us time constants that the start-up allows. The amplifier and load filters are bypassed from reset until the logic's first start (`bias_bypass`), so they start settled. The comparator's gate is not filtered by a resistor, because the first stage's swing couples into it through the sink's overlap (see `doc/failures/comparator-bias-filter.md`).
+The column load's filter resistor adds its own noise, which in the band falls as 1/(R C^2). At 2 MOhm and 2 pF it gave 5% of the read-noise variance at tt, so it is 3 MOhm. A 3 pF capacitor was tried first, but the 1.375 uA reference could not charge it with the sink's gate before the first start at ss_cold, and the gate then crept by 0.8 mV over the first rows. The load's filter is bypassed from reset until the logic's first start (`bias_bypass`), so it starts settled.
+
+The amplifier's filter switch is closed whenever the amplifier is in reset, from reset until the first row and in every row's auto-zero. The amplifier's reset after a bright row kicks its load gate through XMp's overlap, and a filter that was bypassed only until the first start carried that kick into the next row, so that a half-scale row read 0.73 LSB higher after bright rows than after a dark row (history bench at tt). The comparator's gate is sampled rather than filtered: its own first stage swings between the rails, and a filtered gate kept a tail of that swing whose size depended on the signal, which bent the transfer by 0.7 LSB. A sampled gate holds the same charge at both crossings, where the first stage sits at its trip level (`doc/failures/bias-filters.md`).
 
 The conversion and overexposure benches print each filtered gate's spread over the crossings of their rows (`gate_amp_drift_uv`, `gate_cmp_drift_uv`, `gate_load_drift_uv`), read two counts before each crossing. The conversion bench at tt gave 31, 6 and 40 uV on the extracted core (`signoff sim signoff/column.toml conversion --corner tt`).
 
