@@ -20,14 +20,14 @@ The conversion and overexposure benches print each filtered gate's spread over t
 
 ## Read noise before and after
 
-Both columns come from `signoff sim signoff/column.toml noise --corner CORNER` on the extracted core. Before is the design of the column before the filters and the flushed reset.
+Both columns come from `signoff sim signoff/column.toml noise --corner CORNER` on the extracted core. Before is the column as it stood before the bias filters and the flushed reset, run with the same command in a checkout of that design.
 
 | Corner | Before (uV rms) | After (uV rms) | Analog part after | Row noise (ramp) after |
 |---|---|---|---|---|
-| tt | 195.4 | 132.7 | 117.7 | 17.0 |
-| ss_cold | 184.2 | 126.7 | 111.1 | |
-| ss_hot | 219.6 | 150.4 | 136.8 | 17.5 |
-| ff_hot | 211.3 | 144.3 | 130.1 | |
+| tt | 195.4 | 131.9 | 116.8 | 17.0 |
+| ss_cold | 184.2 | 126.3 | 110.5 | 15.0 |
+| ss_hot | 219.6 | 149.7 | 135.9 | 17.5 |
+| ff_hot | 211.3 | 142.7 | 128.4 | 19.5 |
 
 ## Shares at tt
 
@@ -40,14 +40,14 @@ Share of the analog noise variance at tt on the extracted core. The extracted co
 | amplifier bias mirror (XMmirror) | 9.0% | 0.5% |
 | amplifier PMOS bias diode (XMpbias) | 2.2% | 0.1% |
 | column-load reference (XMbref) | 9.7% | under 0.1% |
-| comparator input device (XMin1, two fingers) | 18.2% | 42.4% |
-| comparator first-stage sink (XMsink1, two fingers) | 10.0% | 23.2% |
+| comparator input device (XMin1, two fingers) | 18.2% | 43.2% |
+| comparator first-stage sink (XMsink1, two fingers) | 10.0% | 23.6% |
 | amplifier input device (XMin, four fingers) | 3.2% | 7.6% |
-| pixel source follower | 3.0% | 7.3% |
-| column-load sink | 2.9% | 6.6% |
-| column-load filter resistor | | 5.0% |
+| pixel source follower | 3.0% | 7.4% |
+| column-load sink | 2.9% | 6.7% |
+| column-load filter resistor | | 3.5% |
 | amplifier filter resistor | | 0.9% |
-| analog total | 185.7 uV | 117.9 uV |
+| analog total | 185.7 uV | 117.0 uV |
 
 The comparator's first stage is now two thirds of the analog noise. A lower read noise would come from more current or a larger input device in that stage.
 

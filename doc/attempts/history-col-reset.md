@@ -15,9 +15,12 @@ Three kinds of deck gave the figures below. The history bench is `signoff sim` o
 | 5 | follower 5/0.5 um instead of 10/0.5 um, with 3 | 11.5 mV (lite) | not run | rejected: the line's reset level drops by 27 mV, which the load's headroom pays, for a quarter of the shift |
 | 6 | pixel-only deck at the 10/25 timing: rd pulled only to 1.0 to 2.25 V; rd rising over 40 or 80 ns; C_FD twice; rst 1 or 2 um wide | 16.9 to 6.2 mV; 25 and 63 mV; 11.4 mV; 19.8 and 20.6 mV | not run | not taken, see below |
 | 7 | pixel-only deck with a 20 ns flush and a 140 ns reset: rd to 0 V; rd to 2.2 V; C_FD twice; rd to 1.8 V rising over 80 ns | 5.3, 4.9, 3.8 and 3.2 mV | not run | not taken, see below |
+| 8 | a plain reset of 8 counts before the 5-count flush, in the same 35-count reset, so that the line comes back from a bright row before the flush | 23.1 mV, codes 0.65 LSB apart (history, extracted core) | not run | rejected: the soft reset after the flush is 8 counts shorter |
 
 A shorter flush leaves more of the reset for the line to come back while rst is on, and a smaller dark-case sag, and a longer reset does the first. Both are bounded by the row: 35 counts is the longest reset that keeps a row inside the benches' 6 us period, and below 4 counts the row line's RC no longer lets rd fall far enough.
 
 The pixel-only deck gains about a factor of 3 when rd is pulled only to a level just below the soft reset's, from 2.0 to 2.25 V at tt, because fd is then held hard while the line comes most of the way back. That level must track the reset device's threshold and vdda over the corners, which needs a replica reference that sinks every row's flush current, and with the 140 ns reset it gained little (4.9 against 5.3 mV). Twice the fd capacitance cuts the coupling and left 3.8 mV there, but it halves the conversion gain and doubles the full-scale charge, beyond what the bench photodiode's 40 fF holds in low gain. The whole column, where the line's rise also kicks the amplifier's input node, read about 1.7 times the pixel-only figure at the start, so none of these is expected to reach 5 mV on it; they were not run on the whole column.
 
 The codes of the two half-scale rows agree within 0.22 LSB at every corner, against the 1 LSB of history_code, so the shift costs no code. What is left is in the column line's recovery: it settles with a time constant near 55 ns at tt from the follower's bias current and the amplifier's input, and the reset cannot be made long enough for it. The row stays on the pending list at its best figure, attempt 3.
+
+On the extracted core with the bias filters, attempt 3 reads 15.8 mV at tt, and the half-scale codes agree within 0.14 LSB (`signoff sim signoff/column.toml history --corner tt`).
