@@ -106,7 +106,7 @@ resume
 * column power over the first whole row, references drawn from vdda
 meas tran vdda_ua avg i(Vdda) from=2.5u to=8.5u
 meas tran vddl_ua avg i(Vddl) from=2.5u to=8.5u
-let column_uw = -1e6 * (vdda_ua * v(vdda_src)[0] + vddl_ua * v(vddl_src)[0])
+let column_uw = -1e6 * (vdda_ua * v(vdda_src)[length(time) - 1] + vddl_ua * v(vddl_src)[length(time) - 1])
 echo "column_uw = $&column_uw"
 let ramp_rst = v(ramp_rst_d)
 let az_amp = v(az_amp_d)

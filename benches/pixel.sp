@@ -19,11 +19,13 @@ Vdda vdda 0 PWL(0 0 2n {vdd})
 * after rst falls, so the photodiode starts the row as a dark transfer at the
 * reset level leaves it, and it ends with a flushed reset as a row does. The
 * row is a 140 ns reset whose first 20 ns pull the reset drain low, 200 ns of
-* settling, tx for 150 ns and 440 ns of settling.
+* settling, tx for 150 ns and 440 ns of settling. The shutter lasts 2 us
+* longer than the row needs, because the column load's filtered gate charges
+* from its 1.375 uA reference through rppd, about 1.5 us at ss_cold.
 Vsel sel_drive 0 PWL(0 0 5n 0 6n {vdd})
-Vrst rst_drive 0 PWL(0 0 5n 0 6n {vdd} 240n {vdd} 241n 0 340n 0 341n {vdd} 480n {vdd} 481n 0)
-Vrd rd_drive 0 PWL(0 0 2n {vdd} 100n {vdd} 101n 0 120n 0 121n {vdd} 340n {vdd} 341n 0 360n 0 361n {vdd})
-Vtx tx_drive 0 PWL(0 0 2n {vdd} 290n {vdd} 291n 0 680n 0 681n {vdd} 830n {vdd} 831n 0)
+Vrst rst_drive 0 PWL(0 0 5n 0 6n {vdd} 2240n {vdd} 2241n 0 2340n 0 2341n {vdd} 2480n {vdd} 2481n 0)
+Vrd rd_drive 0 PWL(0 0 2n {vdd} 2100n {vdd} 2101n 0 2120n 0 2121n {vdd} 2340n {vdd} 2341n 0 2360n 0 2361n {vdd})
+Vtx tx_drive 0 PWL(0 0 2n {vdd} 2290n {vdd} 2291n 0 2680n 0 2681n {vdd} 2830n {vdd} 2831n 0)
 
 * load them as 2048-pixel row lines
 Rsel sel_drive sel 2k
@@ -47,7 +49,7 @@ Ccol_dark col_dark 0 2p
 * line and its load still settle for some hundred ns after rst falls, and fd
 * follows them through the follower's gate, so the dark step is taken against
 * this pixel's own drift.
-Vtx_idle tx_idle_drive 0 PWL(0 0 2n {vdd} 290n {vdd} 291n 0)
+Vtx_idle tx_idle_drive 0 PWL(0 0 2n {vdd} 2290n {vdd} 2291n 0)
 Rtx_idle tx_idle_drive tx_idle 2k
 Ctx_idle tx_idle 0 2p
 Xpd_idle pd_idle 0 photodiode
@@ -58,7 +60,7 @@ Rref_idle vdda ib_idle 1G
 Ccol_idle col_idle 0 2p
 
 * lit pixel at 85 % of full scale, charge collected after the shutter closes
-Xpd_lit pd_lit 0 photodiode qsig={qsig} ton=300n tlen=100n
+Xpd_lit pd_lit 0 photodiode qsig={qsig} ton=2300n tlen=100n
 Xlit vdda pd_lit tx rst rd sel col_lit 0 pixel
 Xload_lit col_lit ib_lit vdda 0 vdda 0 colload
 Iref_lit vdda ib_lit PWL(0 0 2n {iref})
@@ -66,7 +68,7 @@ Rref_lit vdda ib_lit 1G
 Ccol_lit col_lit 0 2p
 
 * over-exposed pixel at five times full scale
-Xpd_bright pd_bright 0 photodiode qsig={5*q_fs} ton=300n tlen=100n vpin={vpin}
+Xpd_bright pd_bright 0 photodiode qsig={5*q_fs} ton=2300n tlen=100n vpin={vpin}
 Xbright vdda pd_bright tx rst rd sel col_bright 0 pixel
 Xload_bright col_bright ib_bright vdda 0 vdda 0 colload
 Iref_bright vdda ib_bright PWL(0 0 2n {iref})
@@ -76,7 +78,7 @@ Ccol_bright col_bright 0 2p
 * Test pixel. qsig is pulled out of pd while tx is open, so its fd step
 * gives C_FD in the same run without going through the photodiode model.
 Xpd_test pd_test 0 photodiode
-Itest pd_test 0 PULSE(0 {qsig/60n} 705n 0.5n 0.5n 59.5n 1)
+Itest pd_test 0 PULSE(0 {qsig/60n} 2705n 0.5n 0.5n 59.5n 1)
 Xtest vdda pd_test tx rst rd sel col_test 0 pixel
 Xload_test col_test ib_test vdda 0 vdda 0 colload
 Iref_test vdda ib_test PWL(0 0 2n {iref})
@@ -85,27 +87,27 @@ Ccol_test col_test 0 2p
 
 .control
 save v(xdark.fd) v(xidle.fd) v(xlit.fd) v(xtest.fd) v(xbright.fd) v(col_dark) v(col_lit) v(xlit.source)
-tran 0.5n 1280n uic
+tran 0.5n 3280n uic
 
 * take the levels before and after the transfer
-meas tran fd_reset_v find v(xdark.fd) at=675n
-meas tran col_reset_v find v(col_dark) at=675n
-meas tran fd_dark_end find v(xdark.fd) at=1270n
+meas tran fd_reset_v find v(xdark.fd) at=2675n
+meas tran col_reset_v find v(col_dark) at=2675n
+meas tran fd_dark_end find v(xdark.fd) at=3270n
 
 * Take the dark pixel against its twin as one vector, because meas keeps only
 * seven digits and a 0.25 LSB step is 36 uV on 2.4 V.
 let twin_uv = 1e6*(v(xdark.fd) - v(xidle.fd))
-meas tran twin_start_uv find twin_uv at=675n
-meas tran twin_end_uv find twin_uv at=1270n
-meas tran fd_idle_start find v(xidle.fd) at=675n
-meas tran fd_idle_end find v(xidle.fd) at=1270n
-meas tran fd_lit_start find v(xlit.fd) at=675n
-meas tran fd_lit_end find v(xlit.fd) at=1270n
-meas tran col_lit_start find v(col_lit) at=675n
-meas tran col_lit_end find v(col_lit) at=1270n
-meas tran fd_test_start find v(xtest.fd) at=675n
-meas tran fd_test_end find v(xtest.fd) at=1270n
-meas tran fd_bright_end find v(xbright.fd) at=1270n
+meas tran twin_start_uv find twin_uv at=2675n
+meas tran twin_end_uv find twin_uv at=3270n
+meas tran fd_idle_start find v(xidle.fd) at=2675n
+meas tran fd_idle_end find v(xidle.fd) at=3270n
+meas tran fd_lit_start find v(xlit.fd) at=2675n
+meas tran fd_lit_end find v(xlit.fd) at=3270n
+meas tran col_lit_start find v(col_lit) at=2675n
+meas tran col_lit_end find v(col_lit) at=3270n
+meas tran fd_test_start find v(xtest.fd) at=2675n
+meas tran fd_test_end find v(xtest.fd) at=3270n
+meas tran fd_bright_end find v(xbright.fd) at=3270n
 
 * express the dark step in high-gain LSB at fd, less the idle pixel's drift
 let sf_gain = (col_lit_start - col_lit_end)/(fd_lit_start - fd_lit_end)
@@ -121,8 +123,8 @@ let charge_error_pct = 100*abs((fd_lit_start - fd_lit_end + dark_change)*c_fd/qs
 
 * select device's drop at the reset level and at 85 % of full scale
 let sel_drop = v(xlit.source) - v(col_lit)
-meas tran sel_reset_v find sel_drop at=675n
-meas tran sel_85_v find sel_drop at=1270n
+meas tran sel_reset_v find sel_drop at=2675n
+meas tran sel_85_v find sel_drop at=3270n
 let sel_drop_reset_mv = 1e3*sel_reset_v
 let sel_drop_85_mv = 1e3*sel_85_v
 

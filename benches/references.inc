@@ -6,7 +6,9 @@
 .include charge.inc
 
 * supplies through their source impedance
-Vdda vdda_src 0 {vdd}
+* vdda rises over 2 ns in a transient, because its uic step into the
+* column's capacitors stalled the solver at ff_hot
+Vdda vdda_src 0 dc {vdd} pwl(0 0 2n {vdd})
 Rdda vdda_src vdda 0.5
 Vddl vddl_src 0 {vddl}
 Rddl vddl_src vddl 0.5

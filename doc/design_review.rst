@@ -200,7 +200,13 @@ added cases H1 to H4.
        of the pixel reset, then returned to vdda. Every row bench starts below
        each corner's reset level, with a signal row ahead where history
        matters.
-     - HISTORY_COVERAGE
+     - The history bench at every corner: rows ``history_code`` (the
+       half-scale code after three low-gain rows at 90% within 1 LSB of the
+       same row after a dark row), ``history_code_ratio`` (4.00 ± 2% from
+       codes) and ``history_col_reset`` (the line's reset level within 5 mV,
+       on the pending list with its attempts in
+       ``doc/attempts/history-col-reset.md``); rows ``image_lag`` and
+       ``steady_rows``, whose benches now start below every reset level.
    * - R19
      - A low-gain row after a high-gain row crossed at 38 to 44 counts, against
        32 ± 8 for rows of one gain. The gain edge came 303 ns before the
@@ -254,8 +260,11 @@ added cases H1 to H4.
        between the reset and the signal crossing at ss_hot.
      - a black level that moves with the corner, and a settling figure that
        did not measure what CDS sees
-     - COLUMN_LINE_FIX
-     - COLUMN_LINE_COVERAGE
+     - The ss_hot creep came from a floating diffusion that was never reset,
+       which the flushed reset removes; the transfer needed no earlier start.
+       The conversion bench measures the line between the dark row's two
+       crossings.
+     - Row ``dark_col_change`` (at most 0.25 LSB) at every corner.
    * - R25
      - About 60% of the read-noise variance came from the bias reference
        diodes (comparator 22%, amplifier 17 and 9%, column load 10%).
@@ -281,7 +290,9 @@ added cases H1 to H4.
        10 LSB
      - The flushed reset, whose level is about one threshold below the sel
        and tx high level.
-     - SELECT_COVERAGE
+     - The pixel bench's select drop at the reset level and at 85% of full
+       scale (``sel_drop_reset_mv``, ``sel_drop_85_mv``); rows ``linearity``
+       and ``image_lag``.
    * - H2
      - The level table gave the column line 0.75 V after reset and 0.25 V at
        the low-gain full scale, under the load's floor; a reset referenced to
@@ -291,7 +302,9 @@ added cases H1 to H4.
      - The table follows the flushed reset (about 1.0 V and 0.5 V at
        ss_cold); FD stays above the pinning voltage plus 0.1 V after five
        times full scale.
-     - FD_COVERAGE
+     - Rows ``colload_margin`` and ``pixel_fd_headroom`` (the floating
+       diffusion at least 100 mV above the pinning voltage after five times
+       full scale) and ``image_lag``.
    * - H3
      - Switching the gain in the previous row's last phase: code-out lasts
        20 ns with the amplifier released, and the first row after reset has

@@ -4,12 +4,29 @@ This IP is one column of an image sensor on the IHP SG13G2 process. It contains 
 
 ```
  photodiode ─pd─[pixel]─col─┬─[colload]
-                            └─[colamp]─out─ Ca ─┐
- iramp ─[ramp]─ramp──────────────────── Cr ─────x─[comparator]─cmp─▶ column_logic ─▶ code
- column_logic ─▶ [levelshift] ─▶ az_amp, gain, ramp_rst;  az_cmp at vddl
+   rst, rd, tx, sel ─┘      └─[colamp]─out─ Ca ─┐
+ (array) iramp ─[ramp]─ramp──────────── Cr ─────x─[comparator]─cmp─▶ column_logic ─▶ code
+ column_logic ─▶ [levelshift] ─▶ az_amp, gain, bias_bypass;  az_cmp at vddl
+ bias references ─▶ [biasfilter], colload's own filter
 ```
 
-The amplifier samples the column line while the pixel sits at its reset level and amplifies the change by 4 (high gain) or 1 (low gain). Its output and the falling ramp meet at node x through two equal capacitors, so the 1.2 V comparator sees half of each swing. The photodiode, the references, the row driver and the 2 pF column line are the testbench's.
+The amplifier samples the column line while the pixel sits at its reset level and amplifies the change by 4 (high gain) or 1 (low gain). Its output and the falling ramp meet at node x through two equal capacitors, so the 1.2 V comparator sees half of each swing. The ramp generator is the array's: one ramp drives the Cr of every column, so it is not part of the column cell, and the benches place one ramp beside the column. The photodiode, the references, the row driver and the 2 pF column line are the testbench's.
+
+The column cell (`cells/column.spice`) is the unit that an array repeats: pixel, column load, core, bias filters, phase buffers and level shifters.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| vdda, vss | supply | analog supply, 3.0 to 3.6 V |
+| vddl | supply | comparator supply, 1.08 to 1.32 V |
+| vddd | supply | logic and phase buffers, at vddl's level |
+| pd | analog | photodiode, the transfer gate's source |
+| tx, rst, sel | row lines | transfer gate, reset gate and row select, at vdda levels |
+| rd | row line | reset drain, pulled low at the start of each pixel reset (the logic's px_flush), otherwise at vdda |
+| ibias_load, ibias_amp, ibias_cmp | bias | reference currents into the column load, the amplifier and the comparator (1.375, 1 and 1 uA) |
+| az_amp_d, az_cmp_d, gain_d, bias_bypass_d | logic | phases from column_logic at vddl levels |
+| ramp | analog | the array's ramp |
+| cmp | logic | comparator output to column_logic |
+| col | analog | the column line, for probing and the bench's line load |
 
 ## Design
 
@@ -17,9 +34,11 @@ The capacitors of the amplifier (Cin = 4 Cu, Cf = 1 Cu) and of the summing node 
 
 The column load is a cascoded NMOS sink whose cascode gate sits a poly-resistor drop (rppd, about 290 kOhm at the 1.375 uA reference) above the sink's gate, so its headroom no longer depends on vdda. The pixel's transfer gate has no diffusion of its own on the photodiode side, because a pinned photodiode forms that side. A kit junction there held charge that followed the floating diffusion's level and gave 0.3% image lag.
 
+Every bias gate of the column is filtered or sampled in the column, because the reference diodes gave more than half of the read noise and an array's shared bias lines would turn it into row noise. The column load's sink gate sits behind 3 MOhm of rhigh and 2 pF, the amplifier's load gate behind 2 MOhm and 1 pF, both below the CDS band (two dark crossings 856 ns apart pass noise down to about 186 kHz). A MOS switch across the load's resistor is closed from reset until the logic's first start (bias_bypass), so the filter starts settled, and the switch across the amplifier's resistor is closed whenever the amplifier is in reset, so that the kick that the amplifier's reset gives its load gate after a bright row never reaches the next row. The comparator's first-stage sink gate is sampled on 1 pF in every auto-zero and held over the row, because its own first stage swings between the rails and a filtered gate kept a signal-dependent tail of that swing. The noise budget and the shares of each source are in `doc/noise.md`.
+
 The pixel's reset device has its drain on a row line of its own, rd. The logic's px_flush pulls rd low for the first 5 counts of the 35-count pixel reset while rst is on, so the floating diffusion is set to the line's low level whatever the previous row left, and then soft-resets from there to about 2.01 V at ss_cold. rst and its drain both at vdda had left the reset level dependent on the previous row's signal by up to 30 LSB (`doc/failures/soft-reset-memory.md`). The row benches drive rd as they drive rst and tx, through a level shifter, inverters on vrow and the RC of a 2048-pixel row line, with a kit NOR gate in front that inverts px_flush.
 
-The logic lets the column line settle for 50 counts after the pixel reset before the ramp's 42-count fall in auto-zero. The comparator is released first and the ramp returns to its start 2 counts later, both with the amplifier still in reset, because the fall drags the amplifier's virtual ground and, through Cin, the column line, and the return steps them (doc/attempts/col-settle.md). The amplifier samples the line 53 counts after the return, and the reset ramp begins 10 counts later. The transfer takes 150 counts, the signal ramp 1088 and the code is out in 5, so a row takes 1499 counts (6.00 us) from the pixel reset to the end of valid, within the benches' 6 us row period, and 1574 counts when its gain range differs from the previous row's. At start-up the row benches hold rst and tx high while the ramp's mirror charges, then reset with rd pulled low and transfer once, so the first row starts in the state that a dark row leaves, with the floating diffusion below its reset level at every corner.
+The logic lets the column line settle for 50 counts after the pixel reset before the ramp's 42-count fall in auto-zero. The comparator is released first and the ramp returns to its start 2 counts later, both with the amplifier still in reset, because the fall drags the amplifier's virtual ground and, through Cin, the column line, and the return steps them (doc/attempts/col-settle.md). The amplifier samples the line 53 counts after the return, and the reset ramp begins 10 counts later. The transfer takes 150 counts, the signal ramp 1088 and the code is out in 5, so a row takes 1499 counts (6.00 us) from the pixel reset to the end of valid, within the benches' 6 us row period, and 1574 counts when its gain range differs from the previous row's. The gain is latched at start, and a row whose range differs from the switches' present one begins with 75 counts in which the amplifier and the comparator stay in reset, because the gain switches' step drives the comparator's auto-zero loop, whose time constant is near 100 ns at ss_hot. Reset leaves the high range. At start-up the row benches hold rst and tx high while the ramp's mirror charges, then reset with rd pulled low and transfer once, so the first row starts in the state that a dark row leaves, with the floating diffusion below its reset level at every corner.
 
 ## Layout
 
