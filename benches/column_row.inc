@@ -6,6 +6,10 @@
 
 .include references.inc
 
+* Start vdda at its level, because its uic step from 0 V into the column's
+* capacitors stalled the solver at ff_hot.
+.ic v(vdda)={vdd}
+
 * column and its 1536-row column line
 Xcol vdda vddl vddd 0 pd tx rst rd sel ibias_load ibias_amp ibias_cmp
 + az_amp_d az_cmp_d gain_d bias_bypass_d cmp col ramp column mm_pixel={mm_pixel}
@@ -106,7 +110,7 @@ resume
 * column power over the first whole row, references drawn from vdda
 meas tran vdda_ua avg i(Vdda) from=2.5u to=8.5u
 meas tran vddl_ua avg i(Vddl) from=2.5u to=8.5u
-let column_uw = -1e6 * (vdda_ua * v(vdda_src)[length(time) - 1] + vddl_ua * v(vddl_src)[length(time) - 1])
+let column_uw = -1e6 * (vdda_ua * v(vdda_src)[0] + vddl_ua * v(vddl_src)[0])
 echo "column_uw = $&column_uw"
 let ramp_rst = v(ramp_rst_d)
 let az_amp = v(az_amp_d)

@@ -6,9 +6,7 @@
 .include charge.inc
 
 * supplies through their source impedance
-* vdda rises over 2 ns in a transient, because its uic step into the
-* column's capacitors stalled the solver at ff_hot
-Vdda vdda_src 0 dc {vdd} pwl(0 0 2n {vdd})
+Vdda vdda_src 0 {vdd}
 Rdda vdda_src vdda 0.5
 Vddl vddl_src 0 {vddl}
 Rddl vddl_src vddl 0.5
