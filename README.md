@@ -70,83 +70,77 @@ The SDC, `flow/column_logic.sdc`, names no port but clk and cmp, so ports that t
 | cmp to the synchronizer's first stage | 1.0 ns, without clock latency, no hold check |
 | Derate | 0.95 early, 1.05 late |
 
-These figures come from `signoff sim signoff/column.toml flow`, on the routed layout with parasitics extracted by the flow's OpenRCX. Setup slack counts the recovery of rst_n and the bound on cmp, and hold slack the removal of rst_n.
+These figures come from the flow bench of `signoff run signoff/column.toml` in the clean-clone CI run of the Results section, on the routed layout with parasitics extracted by the flow's OpenRCX. Setup slack counts the recovery of rst_n and the bound on cmp, and hold slack the removal of rst_n.
 
 | Figure | Slow | Fast |
 |---|---|---|
-| Worst setup slack | 0.323 ns | 0.887 ns |
-| Worst hold slack | 0.206 ns | 0.125 ns |
+| Worst setup slack | 0.321 ns | 0.885 ns |
+| Worst hold slack | 0.129 ns | 0.129 ns |
 
 | Figure | Value |
 |---|---|
 | Routing violations | 0 |
-| Cells, fill excluded | 410 (5969 um2) |
+| Cells, fill excluded | 441 (6303 um2) |
 | Die | 24.64 by 399.42 um |
 | Core | 22.56 by 396.9 um, 105 rows, 8954 um2 |
-| Utilization | 66.7% |
-| Wall time | 103 to 106 s on 2 cores |
+| Utilization | 70.4% |
+| Wall time | 108 s |
+
+The setup slack at the slow corner is the logic's narrowest margin, on the path from the phase counter to the code register.
 
 ## Results
 
-Every figure in the table comes from `signoff run signoff/column.toml` inside `bash .ci/run` on a fresh clone, where the core (amplifier, Ca, Cr, comparator) is simulated from its extracted layout and the pixel, column load, ramp and level shifters from their schematics. The logic runs in Icarus through d_cosim. The typical corner is tt, 3.3 V, 1.2 V, 27 C, and the range is over tt, ss_cold (3.0 V, 1.08 V, -20 C), ss_hot (3.0 V, 1.08 V, 85 C) and ff_hot (3.6 V, 1.32 V, 85 C). The mismatch rows run 30 fixed-seed samples at tt in CI, and their values at the other corners come from `signoff sim signoff/column.toml fpn --corner CORNER --samples 30` (table of `doc/mismatch.md`).
+Every figure in the table comes from `signoff run signoff/column.toml` inside `bash .ci/run` on a fresh clone, where the core (amplifier, Ca, Cr, comparator) is simulated from its extracted layout and the pixel, column load, bias filters, ramp and level shifters from their schematics. The logic runs in Icarus through d_cosim. The typical corner is tt, 3.3 V, 1.2 V, 27 C, and the range is over tt, ss_cold (3.0 V, 1.08 V, -20 C), ss_hot (3.0 V, 1.08 V, 85 C) and ff_hot (3.6 V, 1.32 V, 85 C). The mismatch rows run 30 fixed-seed samples at tt in CI, and their values at the other corners come from `signoff sim signoff/column.toml fpn --corner CORNER --samples 30` (table of `doc/mismatch.md`).
 
 | Figure | Bench | Typical | Range over the four corners | Limit |
 |---|---|---|---|---|
-| Conversion error, dark and mid-scale | conversion | 0.33% | 0.33 to 0.50% | 3% at tt, 15% |
-| Dark code, high gain | conversion | 0 | -2 to 0 | |
-| Mid-scale code (0.5 of full scale) | conversion | 519 | 494 to 519 | |
-| Reset crossing in its 64-count window | conversion | 32.4 counts | 26.2 to 34.0 | 32 ± 8 |
-| Reset crossing in a low-gain row after a high-gain row | gain_ratio | 39 counts | 39 to 44 | |
-| Column line movement after the amplifier samples it | conversion | 0.03 LSB | 0.005 to 0.10 | 0.25 LSB |
-| Ramp slope | conversion | 480 uV/count | 438 to 532 | |
-| High-gain full scale on the column line | conversion | 123.0 mV | 112.0 to 136.3 | |
-| Column power, ramp and counter excluded | conversion | 101 uW | 86 to 117 | 150 uW at tt |
-| Full-scale row without over | full_scale | code 1038, no over | | no over at tt |
-| End-point linearity, five levels | linearity | 0.05 LSB | 0.05 to 0.21 | 3 LSB at tt, 8 LSB |
-| Gain ratio | gain_ratio | 4.001 | 3.999 to 4.005 | 4.00 ± 2% |
-| Offset sigma, 30 samples | fpn | 0.096 LSB | | 0.5 LSB |
-| Gain sigma over mean, 30 samples | fpn | 0.080% | | 0.15% |
-| Read noise at the floating diffusion | noise | 195 uV rms | 184 to 220 | 450 uV rms |
-| Ramp's share of the read noise | noise | 17 uV rms | 15 to 20 | |
-| Amplifier phase margin, high and low gain | stability | 97.1, 91.6 deg | 91.4 to 97.6 | 60 deg |
-| Comparator phase margin in auto-zero | stability | 93.9 deg | 89.1 to 94.7 | 60 deg |
-| Comparator delay at the ramp's slope | comparator | 24.1 ns | 24.1 to 26.5 | 30 ns |
+| Conversion error, dark and mid-scale | conversion | 0.30% | 0.22 to 0.30% | 3% at tt, 15% |
+| Dark code, high gain | conversion | 0 | 0 to 0 | |
+| Mid-scale code (0.5 of full scale) | conversion | 520 | 511 to 525 | |
+| Reset crossing in its 64-count window | conversion | 32.2 counts | 25.9 to 32.9 | 32 ± 8 |
+| Reset crossing, low-gain row after a high-gain row | gain_ratio | 32.0 counts | 25.6 to 32.7 | 32 ± 8 |
+| Reset crossing, high-gain row after a low-gain row | gain_ratio | 32.3 counts | 26.1 to 32.9 | 32 ± 8 |
+| Column line movement after the amplifier samples it | conversion | 0.03 LSB | 0.009 to 0.07 | 0.25 LSB |
+| Dark row's column line change between its two crossings | conversion | 0.055 LSB | 0.025 to 0.154 | 0.25 LSB |
+| Ramp slope | conversion | 479 uV/count | 437 to 531 | |
+| High-gain full scale on the column line | conversion | 122.7 mV | 111.8 to 135.9 | |
+| Column power, ramp and counter excluded | conversion | 99.4 uW | 84.6 to 114.4 | 150 uW at tt |
+| Spread of the filtered bias gates over the crossings (amplifier, comparator, load) | conversion | 20, 6, 29 uV | up to 31, 7, 55 uV | |
+| Full-scale row without over | full_scale | code 1040, no over | | no over at tt |
+| End-point linearity, five levels | linearity | 0.10 LSB | 0.06 to 0.21 | 3 LSB at tt, 8 LSB |
+| Gain ratio | gain_ratio | 4.003 | 4.001 to 4.008 | 4.00 ± 2% |
+| Offset sigma, 30 samples | fpn | 0.069 LSB | | 0.5 LSB |
+| Gain sigma over mean, 30 samples | fpn | 0.088% | | 0.15% |
+| Read noise at the floating diffusion | noise | 132 uV rms | 126 to 150 | 450 uV rms |
+| Row noise, the shared ramp's share of the read noise | noise | 17 uV rms | 15 to 19 | |
+| Amplifier phase margin, high and low gain | stability | 96.9, 91.5 deg | 91.3 to 97.3 | 60 deg |
+| Comparator phase margin in auto-zero | stability | 93.8 deg | 89.0 to 94.6 | 60 deg |
+| Comparator delay at the ramp's slope | comparator | 26.0 ns | 26.0 to 28.7 | 30 ns |
 | Amplifier closed-loop gain, high and low | colamp | 3.983, 0.996 | 3.977 to 3.984 | ± 1% |
-| Amplifier settling to 0.25 LSB | colamp | 191 ns | 191 to 268 | 300 ns |
-| Column-load margin at the low-gain full scale | colload | 165 mV | 122 to 167 | 50 mV |
-| Floating-diffusion shift in a dark transfer | pixel | 0.003 LSB | 0.002 to 0.011 | 0.25 LSB |
-| x margin to its rails in a row at 5 times full scale | overexposure | 317 mV | 292 to 346 | 0 mV |
-| Clamp swing-back in that row | overexposure | 3.1% | 2.0 to 3.9 | 5% |
-| Dark row after that row against the dark row before | overexposure | 0.004 LSB | 0.004 to 0.73 | 1 LSB |
-| First two dark rows after start-up | overexposure | 0.06 LSB | 0.006 to 0.16 | 1 LSB |
+| Amplifier settling to 0.25 LSB | colamp | 194 ns | 194 to 278 | 300 ns |
+| Column-load margin at the low-gain full scale | colload | 167 mV | 124 to 202 | 50 mV |
+| Floating diffusion after reset | pixel | 2.37 V | 2.01 to 2.74 | |
+| Floating-diffusion shift in a dark transfer | pixel | 0.007 LSB | 0.001 to 0.021 | 0.25 LSB |
+| Floating diffusion above the pinning voltage after 5 times full scale | pixel | 631 mV | 328 to 940 | 100 mV |
+| Select device's drop at the reset level and at 85% of full scale | pixel | 5.95, 5.37 mV | 4.3 to 8.1 | |
+| x margin to its rails in a row at 5 times full scale | overexposure | 316 mV | 291 to 344 | 0 mV |
+| Clamp swing-back in that row | overexposure | 3.5% | 2.6 to 4.3 | 5% |
+| Dark row after that row against the dark row before | overexposure | 0.026 LSB | 0.026 to 0.19 | 1 LSB |
+| First two dark rows after start-up | overexposure | 0.041 LSB | 0.016 to 0.087 | 1 LSB |
+| Half-scale code after three low-gain rows at 90% against after a dark row | history | 0.086 LSB | 0.023 to 0.43 | 1 LSB |
+| Column line's reset level in those two rows | history | 15.8 mV | 12.2 to 21.1 | 5 mV, unmet, pending |
+| Gain ratio from the codes of equal charge | history | 3.997 | 3.997 to 4.010 | 4.00 ± 2% |
 | Core area | layout | 24.64 by 404.9 um, 9977 um2 | | |
 
-Three rows that the first drawn core missed now hold on it, and `doc/attempts/` records each attempt: the amplifier's settling (its bias stack now runs at 2 uA and recovers in half the time from the charge that a full-scale step couples into it), the clamp's swing-back (the sense diode is twice as wide, against the 23 fF that the drawn sense node carries), and the column line's movement after the amplifier samples it (the amplifier is now released after the comparator and the ramp's return). The core's own configuration, `signoff run signoff/core.toml`, ends in SIGNOFF PASS with phase margins of 96.1 to 97.3 deg (high gain), 91.3 to 91.7 deg (low gain) and 89.0 to 94.6 deg (comparator auto-zero) on the extracted core with the via arrays and the TopMetal2 shield.
+The core's own configuration, `signoff run signoff/core.toml`, ends in SIGNOFF PASS with phase margins of 96.1 to 97.3 deg (high gain), 91.3 to 91.7 deg (low gain) and 89.0 to 94.6 deg (comparator auto-zero) on the extracted core with the via arrays and the TopMetal2 shield. The column configuration ends in SIGNOFF OPEN: every row that fails is on `signoff/pending`, which holds the model's stage and the one unmet row below.
 
-Column power is taken from vdda, with the three bench references, and from vddl. The kit buffers on vddd that drive the phases are left out. The read noise is an estimate from `.noise`, because ngspice has no periodic noise analysis and its devices are silent in a transient. The column's noise is taken in the hold state and weighted by the CDS transfer over the 214 counts between the two crossings. To that are added the quantization of both counts and the ramp's own noise, which CDS does not cancel because the ramp is reset between its two ramps: two kT/C samples of the ramp's capacitance, taken from the integrated reset noise of a copy of the ramp on its column's load, and its sink's noise current integrated over the 32 counts to a dark crossing in each ramp. At ss_hot one operating point of the noise deck converged only through ngspice's transient fallback, and the bench prints how far out and the first stage sit from their reset-state levels there.
+The column line's reset level after bright rows (history_col_reset) is the one row that is not met. The flushed reset sets the floating diffusion to the same level after bright and dark rows, but after a bright row the line starts its reset about 0.45 V low, and while the follower pulls it back up, its gate lifts the floating diffusion, during the recharge and after rst falls. The codes of the two rows still agree within 0.43 LSB at every corner, against 30 LSB before the flushed reset, so the conversion gain no longer follows the image. Eight attempts are recorded in `doc/attempts/history-col-reset.md`, and the row stays on the pending list at its best figure.
 
-The dark code is 0 at tt and between -2 and 0 over the corners. In a low-gain row after a high-gain row, the gain switches' step at the row's start drives the comparator's auto-zero loop, which settles with a time constant near 100 ns at ss_hot, so that row's reset crossing comes at 39 to 44 counts (34 to 36 with the earlier phases, whose comparator was released 100 ns later in the row). It stays inside the 64-count reset ramp, which leaves the signal ramp at least 1024 counts after it, and CDS cancels it; the reset_window row judges rows of one gain. The first row after a cold start read 24 LSB in the first column, because the photodiode started empty at 0 V, so the row benches now start with a shutter that ends as a dark row does. The full-scale bench converts 100% of the nominal full scale (125 mV on col) at tt to code 1038, because the extracted ramp runs 1.6% slow. The ramp slope follows the cap_cmim corner, and the array trims its shared ramp.
+Column power is taken from vdda, with the three bench references, and from vddl. The kit buffers on vddd that drive the phases are left out. The read noise is an estimate from `.noise`, because ngspice has no periodic noise analysis and its devices are silent in a transient. The column's noise is taken in the hold state and weighted by the CDS transfer over the 214 counts between the two crossings. To that are added the quantization of both counts and the ramp's own noise, which CDS does not cancel because the ramp is reset between its two ramps. The ramp is shared by the array, so its share is row noise, which the bench prints beside the read noise that still includes it. The read noise fell from 184 to 220 uV to 126 to 150 uV with the bias filters, and `doc/noise.md` gives the share of each source before and after. At ss_hot the noise deck's hold state leaves the amplifier's output 14 mV from its reset-state level, which the bench prints (`out_shift_mv`).
 
-The whole of `bash .ci/run` in a fresh clone, with every bench at the four corners, the 30-sample mismatch run at tt and both configurations, took 6 min 19 s on 8 cores, with nothing else running.
+The full-scale bench converts 100% of the nominal full scale (125 mV on col) at tt to code 1040, because the extracted ramp runs 1.6% slow. The ramp slope follows the cap_cmim corner, and the array trims its shared ramp.
 
-### Flushed reset
-
-The figures of the flushed reset come from `signoff sim` of each bench at the four corners on a copy of `signoff/column.toml` without the core's `layout` key, so the core is simulated from its schematic, because the drawn core's ports do not match its schematic yet. They are not yet from the CI run of the table above.
-
-| Figure | Bench | tt | ss_cold | ss_hot | ff_hot | Limit |
-|---|---|---|---|---|---|---|
-| Floating diffusion after reset | pixel | 2.368 V | 2.010 V | 2.075 V | 2.738 V | |
-| Floating diffusion above the pinning voltage after five times full scale | pixel | 632 mV | 328 mV | 394 mV | 941 mV | 100 mV |
-| Select device's drop at the reset level, at 85% of full scale | pixel | 5.96, 5.37 mV | 4.64, 4.27 mV | 8.11, 7.33 mV | 7.95, 7.00 mV | |
-| Column-load margin at the low-gain full scale | colload | 164.9 mV | 171.2 mV | 143.4 mV | 121.9 mV | 50 mV |
-| Dark row's column change between its two crossings | conversion | 0.026 LSB | 0.078 LSB | 0.063 LSB | 0.067 LSB | 0.25 LSB |
-| Half-scale code after three low-gain rows at 90% against after a dark row | history | 0.009 LSB | 0.22 LSB | 0.0005 LSB | 0.057 LSB | 1 LSB |
-| Column line's reset level in the same two rows | history | 15.2 mV | 11.7 mV | 16.3 mV | 20.3 mV | 5 mV, pending |
-| Gain ratio from the codes of equal charge, dark codes taken off | history | 4.001 | 4.003 | 4.009 | 4.002 | 4.00 ± 2% |
-| Dark row after five times full scale against the dark row before | overexposure | 0.007 LSB | 0.33 LSB | 0.13 LSB | 0.18 LSB | 1 LSB |
-| First two dark rows after start-up | overexposure | 0.004 LSB | 0.004 LSB | 0.006 LSB | 0.013 LSB | 1 LSB |
-
-The half-scale code after bright rows agrees with the same row after a dark row, where the soft reset had left 30 LSB at ss_cold. The column line's reset level still sits 12 to 20 mV higher after the bright rows, because the follower's gate lifts the floating diffusion while the line comes back from the bright row's level, and the row `history_col_reset` stays on the pending list (`doc/attempts/history-col-reset.md`). A row's code follows the previous row's signal by at most 0.22 LSB, so the row benches put no signal row ahead of their measured rows. The over-exposure and history benches set their own history.
+The whole of `bash .ci/run` in a fresh clone, with `make row`, every bench at the four corners, the 30-sample mismatch run at tt, the logic flow and both configurations, took 16 min 50 s on 8 cores, with nothing else running.
 
 ### Mismatch
 
@@ -154,28 +148,28 @@ The fpn bench was split by what draws mismatch (`make mismatch-case`) on the cor
 
 ### Range crossings
 
-Each block's bench was run once outside CI at the crossings that the four signed-off corners leave out, by `make crossings` (`scripts/crossings.tcl`, which adds four corners to a copy of the column configuration). The core is extracted. The corners are ss_cold, ff at 3.0 V and 85 C, ff at 3.6 V and -20 C, ss transistors with bcs resistors and capacitors at 3.0 V and 85 C, and ff transistors with wcs passives at 3.6 V and 85 C.
+Each block's bench was run once outside CI on the final cells at the crossings that the four signed-off corners leave out, by `make crossings` (`scripts/crossings.tcl`, which adds four corners to a copy of the column configuration). The core is extracted. The corners are ss_cold, ff at 3.0 V and 85 C, ff at 3.6 V and -20 C, ss transistors with bcs resistors and capacitors at 3.0 V and 85 C, and ff transistors with wcs passives at 3.6 V and 85 C.
 
 | Bench | Figure | ss_cold | ff_hot_3v0 | ff_cold_3v6 | ss_hot_passives_bcs | ff_hot_passives_wcs |
 |---|---|---|---|---|---|---|
-| pixel | dark_shift_lsb | 0.0028739 | 0.008404 | 0.00051263 | 0.0091602 | 0.011151 |
-| pixel | charge_error_pct | 0.0051833 | 0.0067259 | 0.0066585 | 0.015648 | 0.008605 |
-| colload | colload_margin_mv | 167.28 | 114.77 | 178.14 | 81.421 | 184.79 |
-| colamp | gain_high | 3.9844 | 3.9775 | 3.9834 | 3.979 | 3.9781 |
-| colamp | gain_low | 0.99599 | 0.99422 | 0.9957 | 0.9946 | 0.99439 |
-| colamp | settle_ns | 221.19 | 271.82 | 190.2 | 243.3 | 271.21 |
-| comparator | delay_ns | 26.163 | 24.316 | 22.9 | 26.532 | 25.478 |
+| pixel | dark_shift_lsb | 0.0008935 | 0.015846 | 0.00019326 | 0.018008 | 0.018501 |
+| pixel | charge_error_pct | 0.0068799 | 0.005952 | 0.0036823 | 0.002967 | 0.0059966 |
+| colload | colload_margin_mv | 201.79 | 116.45 | 180.05 | 83.56 | 186.77 |
+| colamp | gain_high | 3.9843 | 3.9773 | 3.9832 | 3.9789 | 3.9779 |
+| colamp | gain_low | 0.99608 | 0.99433 | 0.99582 | 0.99472 | 0.99447 |
+| colamp | settle_ns | 223.35 | 282.42 | 199.21 | 258.9 | 282.45 |
+| comparator | delay_ns | 28.092 | 26.447 | 24.722 | 28.72 | 27.65 |
 | ramp | slope_uv_per_count | 443.98 | 541.3 | 541.96 | 540.99 | 444.71 |
 | ramp | ramp_inl_uv | 6.6404 | 11.636 | 14.884 | 9.6021 | 9.242 |
 | ramp | reset_ns | 14.069 | 8.657 | 5.283 | 13.048 | 7.088 |
 | levelshift | delay_rise_ns | 0.977 | 0.72295 | 0.43921 | 1.1267 | 0.53666 |
 | levelshift | delay_fall_ns | 1.0734 | 0.75926 | 0.45349 | 1.2225 | 0.55425 |
 | levelshift | ls_static_na | 0.0026494 | 3.6925 | 0.068021 | 0.063975 | 4.4525 |
-| stability | pm_high_deg | 97.557 | 96.463 | 97.674 | 96.397 | 96.814 |
-| stability | pm_low_deg | 91.719 | 91.48 | 91.461 | 91.567 | 91.606 |
-| stability | pm_cmp_az_deg | 89.087 | 94.561 | 94.383 | 90.935 | 94.816 |
+| stability | pm_high_deg | 97.293 | 96.208 | 97.364 | 96.141 | 96.585 |
+| stability | pm_low_deg | 91.652 | 91.42 | 91.388 | 91.502 | 91.549 |
+| stability | pm_cmp_az_deg | 88.958 | 94.472 | 94.314 | 90.778 | 94.748 |
 
-Every row holds at these crossings. The amplifier settles in 190 to 272 ns on the extracted core, with its slowest figures at the two fast and hot crossings. At ff with 3.6 V and -20 C, the column load keeps 178 mV of margin, and with bcs passives against ss transistors at 85 C 81 mV, its lowest (rppd's resistance is then lowest and the sink's saturation voltage highest). The ramp slope follows cap_cmim by ±10%.
+Every row holds at these crossings. The amplifier settles in 199 to 282 ns on the extracted core, with its slowest figures at the two fast and hot crossings. At ff with 3.6 V and -20 C, the column load keeps 180 mV of margin, and with bcs passives against ss transistors at 85 C 84 mV, its lowest (rppd's resistance is then lowest and the sink's saturation voltage highest). The ramp slope follows cap_cmim by ±10%.
 
 ## Usage
 
@@ -187,19 +181,21 @@ To convert a dark and a mid-scale high-gain row at typical and print their codes
 make row
 ```
 
+It builds the logic's simulation and the core's layout first, because the conversion bench simulates the extracted core, and takes about a minute. The codes are `code_dark` and `code_mid` in its last lines.
+
 To run every test, as CI does:
 
 ```
 make test
 ```
 
-`make test` builds the logic's simulation and the core's layout from source, runs the Tcl tests of the measurements and of the flow's report parsing, the logic's own testbench and the layout rule checks with their tests, runs `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending`. `bash .ci/run` installs the Debian packages that this needs and calls `make test`. Longer runs are make targets whose results are recorded here: `make mismatch` (300 fpn samples), `make mismatch-case` (one case of the mismatch split) and `make crossings`.
+`make test` builds the logic's simulation and the core's layout from source, runs the Tcl tests of the measurements and of the flow's report parsing, the logic's own testbench and the layout rule checks with their tests, runs `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending`. `bash .ci/run` installs the Debian packages that this needs, runs `make row` and then `make test`. Longer runs are make targets whose results are recorded here: `make mismatch` (300 fpn samples), `make mismatch-case` (one case of the mismatch split) and `make crossings`.
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| `cells/` | one SPICE subcircuit a block, with the core and column tops |
+| `cells/` | one SPICE subcircuit a block (the bias filters in `biasfilter.spice`), with the core and column tops |
 | `layout/` | the core's Magic script, the LU.b, wide-metal and paired-cut checks, and the layout view |
 | `rtl/column_logic.sv` | conversion control, synchronizer and 12-bit up/down counter |
 | `flow/` | the logic's ORFS configuration, SDC, power grid and flow script |
@@ -207,4 +203,4 @@ make test
 | `scripts/` | Tcl measurement of row codes, INL, CDS and ramp noise, the mismatch split and report, and the range crossings |
 | `tests/` | tcltest tests of the measurements, the layout rule tests with their text cases, the logic's testbench and the planted faults |
 | `signoff/` | configurations, the specification's locked limits and the pending list |
-| `doc/` | the design review's table, the mismatch record, the notes on design failures and the attempts on rows that missed |
+| `doc/` | the design review's table, the mismatch and noise records, the notes on design failures and the attempts on rows that missed |

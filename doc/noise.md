@@ -16,7 +16,7 @@ The column load's filter resistor adds its own noise, which in the band falls as
 
 The amplifier's filter switch is closed whenever the amplifier is in reset, from reset until the first row and in every row's auto-zero. The amplifier's reset after a bright row kicks its load gate through XMp's overlap, and a filter that was bypassed only until the first start carried that kick into the next row, so that a half-scale row read 0.73 LSB higher after bright rows than after a dark row (history bench at tt). The comparator's gate is sampled rather than filtered: its own first stage swings between the rails, and a filtered gate kept a tail of that swing whose size depended on the signal, which bent the transfer by 0.7 LSB. A sampled gate holds the same charge at both crossings, where the first stage sits at its trip level (`doc/failures/bias-filters.md`).
 
-The conversion and overexposure benches print each filtered gate's spread over the crossings of their rows (`gate_amp_drift_uv`, `gate_cmp_drift_uv`, `gate_load_drift_uv`), read two counts before each crossing. The conversion bench at tt gave 31, 6 and 40 uV on the extracted core (`signoff sim signoff/column.toml conversion --corner tt`).
+The conversion and overexposure benches print each filtered gate's spread over the crossings of their rows (`gate_amp_drift_uv`, `gate_cmp_drift_uv`, `gate_load_drift_uv`), read two counts before each crossing. In the clean-clone CI run (`signoff run signoff/column.toml`, extracted core) the conversion bench gave 20, 6 and 29 uV at tt and at most 31, 7 and 55 uV over the four corners.
 
 ## Read noise before and after
 
