@@ -144,7 +144,7 @@ The whole of `bash .ci/run` in a fresh clone, with `make row`, every bench at th
 
 ### Mismatch
 
-The fpn bench was split by what draws mismatch (`make mismatch-case`) on the core's schematic, block by block at ff_hot and into capacitors and transistors at tt, and the results are in `doc/mismatch.md`. On the final cells the transistors give 0.021% (tt) and 0.030% (ff_hot) and the capacitors 0.078% (tt). On the design before the T switch, the capacitors gave 0.074% of gain sigma at ff_hot and the transistors 0.051%, and the largest transistor term was the comparator's auto-zero switch leaking into x (0.079% alone). On the extracted core and the final cells the 30-sample gain sigma is 0.071 to 0.081% and the offset sigma 0.079 to 0.114 LSB over the four corners. `make mismatch` runs 300 samples at ss_cold, the corner with the highest 30-sample gain sigma on the schematic, and writes `doc/mismatch-300.txt`. Its run on the extracted core and the final cells gave a gain sigma over mean of 0.078% (95% interval 0.072 to 0.084%) and an offset sigma of 0.103 LSB (0.096 to 0.112 LSB), with no failed run and no sample outside 2 LSB of offset or 1% of gain. The reset crossing spreads with a sigma of 3.5 counts over those samples (17 to 37 counts, inside the 64-count reset ramp); the reset_window row judges it on the nominal column.
+The fpn bench was split by what draws mismatch (`make mismatch-case`) on the core's schematic, block by block at ff_hot and into capacitors and transistors at tt, and the results are in `doc/mismatch.md`. On the cells before the flushed reset and the bias filters the transistors gave 0.021% (tt) and 0.030% (ff_hot) and the capacitors 0.078% (tt). On the design before the T switch, the capacitors gave 0.074% of gain sigma at ff_hot and the transistors 0.051%, and the largest transistor term was the comparator's auto-zero switch leaking into x (0.079% alone). On the extracted core and the final cells the 30-sample gain sigma is 0.088 to 0.093% and the offset sigma 0.053 to 0.069 LSB over the four corners. `make mismatch` runs 300 samples at ss_cold, the corner with the highest 30-sample gain sigma on the schematic, and writes `doc/mismatch-300.txt`. Its last run was on the design before the flushed reset and the bias filters, and it was not run again on the final cells: it gave a gain sigma over mean of 0.078% (95% interval 0.072 to 0.084%) and an offset sigma of 0.103 LSB (0.096 to 0.112 LSB), with no failed run and no sample outside 2 LSB of offset or 1% of gain. The decomposition was also run on that earlier design.
 
 ### Range crossings
 

@@ -8,12 +8,12 @@ The core (amplifier, Ca, Cr and comparator) is taken from its drawn layout, extr
 
 | Corner | Gain sigma over mean | Offset sigma | Run |
 |---|---|---|---|
-| tt | 0.080% | 0.096 LSB | `signoff run signoff/column.toml` |
-| ss_cold | 0.081% | 0.098 LSB | `signoff sim signoff/column.toml fpn --corner ss_cold --samples 30` |
-| ss_hot | 0.077% | 0.114 LSB | `signoff sim signoff/column.toml fpn --corner ss_hot --samples 30` |
-| ff_hot | 0.071% | 0.079 LSB | `signoff sim signoff/column.toml fpn --corner ff_hot --samples 30` |
+| tt | 0.088% | 0.069 LSB | `signoff run signoff/column.toml` (clean-clone CI run) |
+| ss_cold | 0.090% | 0.053 LSB | `signoff sim signoff/column.toml fpn --corner ss_cold --samples 30` |
+| ss_hot | 0.093% | 0.062 LSB | `signoff sim signoff/column.toml fpn --corner ss_hot --samples 30` |
+| ff_hot | 0.088% | 0.069 LSB | `signoff sim signoff/column.toml fpn --corner ff_hot --samples 30` |
 
-These are the final cells and phases: the amplifier's bias stack at 2 uA and the amplifier released after the comparator and the ramp's return. Before those two changes the same runs gave 0.072, 0.080, 0.076 and 0.073% of gain and 0.061, 0.075, 0.108 and 0.068 LSB of offset; the offset, which now also holds the amplifier's release step at the reset crossing, rose by a few hundredths of an LSB, within the 0.25 LSB budget.
+These are the final cells, with the flushed reset, the bias filters and the sampled comparator bias, and the core drawn with via arrays and its shield. The same runs on the design before those changes gave 0.080, 0.081, 0.077 and 0.071% of gain and 0.096, 0.098, 0.114 and 0.079 LSB of offset. The gain sigma rose by about a tenth, within the 13% by which a 30-sample sigma scatters, and the offset fell by about a third; the two changes were not split by a decomposition. Before the amplifier's bias stack went to 2 uA and the amplifier was released after the comparator, the same runs gave 0.072, 0.080, 0.076 and 0.073% of gain and 0.061, 0.075, 0.108 and 0.068 LSB of offset.
 
 On the schematic, before the first-side switch XMaz was lengthened to 0.5u, the same runs with `--schematic` gave:
 
@@ -24,7 +24,7 @@ On the schematic, before the first-side switch XMaz was lengthened to 0.5u, the 
 | ss_hot | 0.089% | 0.113 LSB |
 | ff_hot | 0.088% | 0.063 LSB |
 
-A sigma from 30 samples scatters by about 13% (one sigma), and its 95% interval runs from 0.80 to 1.34 times the value. `make mismatch` therefore runs 300 samples at ss_cold, the corner that read highest on the schematic, and writes `doc/mismatch-300.txt`. On the extracted core it gave a gain sigma over mean of 0.078% (95% interval 0.072 to 0.084%) and an offset sigma of 0.103 LSB (0.096 to 0.112 LSB) on the final cells, with no failed run and no sample outside 2 LSB of offset or 1% of gain, so the 0.10% and 0.25 LSB budgets hold at that corner. The run took about 60 minutes on five cores shared with other jobs. Over those samples the reset crossing spreads with a sigma of 3.5 counts, from 17 to 37 counts, all inside the 64-count reset ramp, as it did with a sigma of 2 to 3.7 counts in the 30-sample runs of the earlier design; CDS cancels it, and the reset_window row (32 ± 8 counts) judges the nominal column only.
+A sigma from 30 samples scatters by about 13% (one sigma), and its 95% interval runs from 0.80 to 1.34 times the value. `make mismatch` therefore runs 300 samples at ss_cold, the corner that read highest on the schematic, and writes `doc/mismatch-300.txt`. It was last run on the design before the flushed reset and the bias filters, and was not run again on the final cells. On the extracted core it gave a gain sigma over mean of 0.078% (95% interval 0.072 to 0.084%) and an offset sigma of 0.103 LSB (0.096 to 0.112 LSB), with no failed run and no sample outside 2 LSB of offset or 1% of gain, so the 0.10% and 0.25 LSB budgets hold at that corner. The run took about 60 minutes on five cores shared with other jobs. Over those samples the reset crossing spreads with a sigma of 3.5 counts, from 17 to 37 counts, all inside the 64-count reset ramp, as it did with a sigma of 2 to 3.7 counts in the 30-sample runs of the earlier design; CDS cancels it, and the reset_window row (32 ± 8 counts) judges the nominal column only.
 
 ## Matched areas
 
@@ -45,7 +45,7 @@ The capacitors give 0.075% together, which leaves 0.066% for the transistors wit
 
 Each case holds every device of the PDK nominal (mm_ok = 0) except the group that it names, in copies of the cells and benches under `build/mismatch/CASE/`. A group is the subcircuit that holds the device, the kit's standard cells (logic) or the testbench's own devices (bench). A nominal device draws no random number, so the later devices take other draws than in the full run. Each case is therefore an independent 30-sample estimate, and the cases add in quadrature only within their scatter.
 
-The split runs on the core's schematic, because an extraction does not carry mm_ok device by device. It was run block by block at ff_hot, the corner that read highest when it began, and at tt only for the capacitors and transistors of the final cells. The first block of the table is the design before the changes below (the amplifier at 9 uA, a single NMOS auto-zero switch), and the last three rows are the final cells. The benches changed between some of those runs, as the notes say.
+The split runs on the core's schematic, because an extraction does not carry mm_ok device by device. It was run block by block at ff_hot, the corner that read highest when it began, and at tt only for the capacitors and transistors of the later cells. The first block of the table is the design before the changes below (the amplifier at 9 uA, a single NMOS auto-zero switch), and the last three rows are the cells before the flushed reset and the bias filters, on which the split was not run again. The benches changed between some of those runs, as the notes say.
 
 | Case | Design | Corner | Gain sigma over mean | Offset sigma | Run |
 |---|---|---|---|---|---|
@@ -57,9 +57,9 @@ The split runs on the core's schematic, because an extraction does not carry mm_
 | colload | before | ff_hot | 0.030% | 0.040 LSB | `make mismatch-case MISMATCH_CASE=colload MISMATCH_CORNER=ff_hot` |
 | levelshift | before | ff_hot | 0.019% | 0.055 LSB | `make mismatch-case MISMATCH_CASE=levelshift MISMATCH_CORNER=ff_hot` |
 | comparator (3) | T switch | ff_hot | 0.023% | 0.074 LSB | `make mismatch-case MISMATCH_CASE=comparator MISMATCH_CORNER=ff_hot` |
-| transistors | final | tt | 0.021% | 0.034 LSB | `make mismatch-case MISMATCH_CASE=transistors MISMATCH_CORNER=tt` |
-| capacitors | final | tt | 0.078% | 0.021 LSB | `make mismatch-case MISMATCH_CASE=capacitors MISMATCH_CORNER=tt` |
-| transistors | final | ff_hot | 0.030% | 0.066 LSB | `make mismatch-case MISMATCH_CASE=transistors MISMATCH_CORNER=ff_hot` |
+| transistors | later | tt | 0.021% | 0.034 LSB | `make mismatch-case MISMATCH_CASE=transistors MISMATCH_CORNER=tt` |
+| capacitors | later | tt | 0.078% | 0.021 LSB | `make mismatch-case MISMATCH_CASE=capacitors MISMATCH_CORNER=tt` |
+| transistors | later | ff_hot | 0.030% | 0.066 LSB | `make mismatch-case MISMATCH_CASE=transistors MISMATCH_CORNER=ff_hot` |
 
 Notes:
 
