@@ -17,16 +17,6 @@ proc fail {message} {
     exit 1
 }
 
-proc read_file {path} {
-    if {![file readable $path]} {
-        fail "no file at $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 # Sample a column at a time by linear interpolation
 proc sample {table name time} {
     return [measure::sample [measure::column $table time] [measure::column $table $name] $time]
@@ -41,7 +31,7 @@ proc rows {table {allow_over 0}} {
     global period signal_counts
     set threshold [expr {$::env(SIGNOFF_VDDL) / 2.0}]
     set timing [measure::row_codes $table $period $threshold]
-    set logic [measure::logged_codes [read_file [file join $::folder run.log]]]
+    set logic [measure::logged_codes [measure::read_text [file join $::folder run.log] log]]
     set times [measure::column $table time]
     set found {}
     foreach row $timing {
@@ -87,15 +77,16 @@ proc rows {table {allow_over 0}} {
         dict set row reset_level $reset_level
 
         # column line's change between the comparator's two flips
+        dict set row reset_flip [expr {$reset_start + [dict get $row reset_count] * $period}]
         if {[dict exists $row code]} {
-            set reset_flip [expr {$reset_start + [dict get $row reset_count] * $period}]
-            set signal_flip [expr {$signal_start + ([dict get $row reset_count] + [dict get $row code]) * $period}]
-            dict set row col_change [measure::change $times [measure::column $table col] $reset_flip $signal_flip]
+            dict set row signal_flip [expr {$signal_start + ([dict get $row reset_count] + [dict get $row code]) * $period}]
+            dict set row col_change [measure::change $times [measure::column $table col] \
+                [dict get $row reset_flip] [dict get $row signal_flip]]
         }
 
         # ramp slope over the counts that this row converts
         if {[dict exists $row code]} {
-            set flip [expr {$signal_start + ([dict get $row code] + [dict get $row reset_count]) * $period}]
+            set flip [dict get $row signal_flip]
         } else {
             set flip [expr {$signal_start + $signal_counts * $period}]
         }
@@ -142,10 +133,10 @@ proc gate_drift {table found} {
     global period
     set times {}
     foreach row $found {
-        lappend times [expr {[dict get $row reset_start] + ([dict get $row reset_count] - 2) * $period}]
-        if {[dict exists $row code_interpolated]} {
-            lappend times [expr {[dict get $row signal_start]
-                + ([dict get $row code_interpolated] + [dict get $row reset_count] - 2) * $period}]
+        foreach flip {reset_flip signal_flip} {
+            if {[dict exists $row $flip]} {
+                lappend times [expr {[dict get $row $flip] - 2 * $period}]
+            }
         }
     }
     foreach gate {gate_amp gate_cmp gate_load} {
@@ -360,7 +351,7 @@ proc noise {folder} {
     global period lsb_high gain_high
     set table [measure::read_table [file join $folder density.txt]]
     set frequencies [measure::column $table frequency]
-    set text [read_file [file join $folder run.log]]
+    set text [measure::read_text [file join $folder run.log] log]
     foreach name {sf_gain hold_gain} {
         if {![regexp -line "^$name\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value] || $value <= 0} {
             fail "the log gives no $name"

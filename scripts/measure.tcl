@@ -3,18 +3,24 @@
 package require Tcl 8.6
 
 namespace eval measure {
-    namespace export read_table column edges row_codes logged_codes endpoint_inl cds_noise kt_over_c ramp_noise
+    namespace export read_text read_table column edges row_codes logged_codes endpoint_inl cds_noise kt_over_c ramp_noise
     namespace export extent overshoot ring read_raw noise_sources change code_ratio
+}
+
+# Read a whole file, naming what it should hold if it is missing
+proc measure::read_text {path what} {
+    if {![file readable $path]} {
+        error "measure: no $what at $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
 }
 
 # Read a table written by ngspice wrdata with wr_vecnames and wr_singlescale
 proc measure::read_table {path} {
-    if {![file readable $path]} {
-        error "measure: no table at $path"
-    }
-    set handle [open $path r]
-    set lines [split [string trim [read $handle]] "\n"]
-    close $handle
+    set lines [split [string trim [measure::read_text $path table]] "\n"]
     if {[llength $lines] < 2} {
         error "measure: $path holds no data"
     }
@@ -365,12 +371,7 @@ proc measure::sample {times values time} {
 # Read the vectors of an ngspice raw file written with filetype=ascii.
 # Returns a dict of vector name to its list of values.
 proc measure::read_raw {path} {
-    if {![file readable $path]} {
-        error "measure: no raw file at $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    set text [measure::read_text $path "raw file"]
     if {![regexp -line {^No\. Variables:\s*(\d+)\s*$} $text -> count]
             || ![regexp -line {^No\. Points:\s*(\d+)\s*$} $text -> points]} {
         error "measure: $path has no variable or point count"
