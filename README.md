@@ -154,7 +154,7 @@ Each block's bench was run once outside CI on the final cells at the crossings t
 |---|---|---|---|---|---|---|
 | pixel | dark_shift_lsb | 0.0008935 | 0.015846 | 0.00019326 | 0.018008 | 0.018501 |
 | pixel | charge_error_pct | 0.0068799 | 0.005952 | 0.0036823 | 0.002967 | 0.0059966 |
-| colload | colload_margin_mv | 201.79 | 116.45 | 180.05 | 83.56 | 186.77 |
+| colload | colload_margin_mv | 170.94 | 114.72 | 178.25 | 81.369 | 184.76 |
 | colamp | gain_high | 3.9843 | 3.9773 | 3.9832 | 3.9789 | 3.9779 |
 | colamp | gain_low | 0.99608 | 0.99433 | 0.99582 | 0.99472 | 0.99447 |
 | colamp | settle_ns | 223.35 | 282.42 | 199.21 | 258.9 | 282.45 |
@@ -169,7 +169,7 @@ Each block's bench was run once outside CI on the final cells at the crossings t
 | stability | pm_low_deg | 91.652 | 91.42 | 91.388 | 91.502 | 91.549 |
 | stability | pm_cmp_az_deg | 88.958 | 94.472 | 94.314 | 90.778 | 94.748 |
 
-Every row holds at these crossings. The amplifier settles in 199 to 282 ns on the extracted core, with its slowest figures at the two fast and hot crossings. At ff with 3.6 V and -20 C, the column load keeps 180 mV of margin, and with bcs passives against ss transistors at 85 C 84 mV, its lowest (rppd's resistance is then lowest and the sink's saturation voltage highest). The ramp slope follows cap_cmim by ±10%.
+Every row holds at these crossings. The colload row was run again (`signoff sim build/crossings/column.toml colload --corner CORNER`) after its bench was made to wait for the filtered load to settle; the first run had read the ss_cold margin 31 mV high. The amplifier settles in 199 to 282 ns on the extracted core, with its slowest figures at the two fast and hot crossings. At ff with 3.6 V and -20 C, the column load keeps 178 mV of margin, and with bcs passives against ss transistors at 85 C 81 mV, its lowest (rppd's resistance is then lowest and the sink's saturation voltage highest). The ramp slope follows cap_cmim by ±10%.
 
 ## Usage
 
