@@ -118,7 +118,7 @@ Every figure in the table comes from `signoff run signoff/column.toml` inside `b
 | Comparator delay at the ramp's slope | comparator | 26.0 ns | 26.0 to 28.7 | 30 ns |
 | Amplifier closed-loop gain, high and low | colamp | 3.983, 0.996 | 3.977 to 3.984 | ± 1% |
 | Amplifier settling to 0.25 LSB | colamp | 194 ns | 194 to 278 | 300 ns |
-| Column-load margin at the low-gain full scale | colload | 167 mV | 124 to 202 | 50 mV |
+| Column-load margin at the low-gain full scale | colload | 165 mV | 122 to 171 | 50 mV |
 | Floating diffusion after reset | pixel | 2.37 V | 2.01 to 2.74 | |
 | Floating-diffusion shift in a dark transfer | pixel | 0.007 LSB | 0.001 to 0.021 | 0.25 LSB |
 | Floating diffusion above the pinning voltage after 5 times full scale | pixel | 631 mV | 328 to 940 | 100 mV |
@@ -140,7 +140,7 @@ Column power is taken from vdda, with the three bench references, and from vddl.
 
 The full-scale bench converts 100% of the nominal full scale (125 mV on col) at tt to code 1040, because the extracted ramp runs 1.6% slow. The ramp slope follows the cap_cmim corner, and the array trims its shared ramp.
 
-The whole of `bash .ci/run` in a fresh clone, with `make row`, every bench at the four corners, the 30-sample mismatch run at tt, the logic flow and both configurations, took 13 min 45 s and 16 min 50 s in two runs on 8 cores, with nothing else running.
+The whole of `bash .ci/run` in a fresh clone, with `make row`, every bench at the four corners, the 30-sample mismatch run at tt, the logic flow and both configurations, took 13 min 14 s on 8 cores, with nothing else running (13 min 45 s and 16 min 50 s in two earlier runs of this design). The colload row comes from the last of those runs, after the colload bench was made to wait for the filtered load; the other figures did not change between them.
 
 ### Mismatch
 
