@@ -423,6 +423,11 @@ proc noise_group {source} {
     return bench
 }
 
+# Run as a script; another script may source this file for its procs
+if {[file normalize [info script]] ne [file normalize $::argv0]} {
+    return
+}
+
 set usage "usage: column_post.tcl conversion|linearity|gain_ratio|fpn|full_scale|overexposure|history|noise FOLDER"
 if {[llength $argv] != 2 || [lindex $argv 0] ni {conversion linearity gain_ratio fpn full_scale overexposure history noise}} {
     fail $usage
