@@ -473,3 +473,44 @@ lassign [box values] x1 y1 x2 y2
 puts "core: [format %.2f [expr {$x2 - $x1}]] um wide, [format %.2f [expr {$y2 - $y1}]] um high, [format %.0f [expr {($x2 - $x1) * ($y2 - $y1)}]] um2"
 gds write core.gds
 puts "wrote [file join $out_dir core.gds]"
+
+# Check Magic's feedback from the write
+# THKOX is the thick-oxide marker of the hv devices. Where an hv PCell abuts
+# the tie or the hv region of the parent, Magic's hierarchical CIF check sees
+# the merged marker differ from the child's own, an artefact of its
+# interaction check. The written GDS carries the union, which the kit's DRC
+# passes and LVS matches, so these entries are harmless. Any other entry fails.
+set harmless {
+  {CIF error in cell core, layer THKOX: parent and child disagree on CIF}
+}
+if {[catch {
+  feedback save feedback.txt
+  set handle [open feedback.txt]
+  set entries [read $handle]
+  close $handle
+} message]} {
+  puts "core: cannot read Magic's feedback: $message"
+  file delete core.gds
+  exit 1
+}
+set named 0
+set unnamed {}
+foreach line [split $entries "\n"] {
+  if {![regexp {^feedback add "([^"]*)"} $line -> text]} {
+    continue
+  }
+  if {$text in $harmless} {
+    incr named
+  } else {
+    lappend unnamed $text
+  }
+}
+puts "core: $named feedback entries on THKOX, harmless"
+if {[llength $unnamed] > 0} {
+  foreach text $unnamed {
+    puts "core: feedback: $text"
+  }
+  puts "core: [llength $unnamed] feedback entries that the script does not name"
+  file delete core.gds
+  exit 1
+}
