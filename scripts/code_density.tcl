@@ -2,18 +2,15 @@
 
 package require Tcl 8.6
 
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
 namespace eval code_density {}
 
 # Read a histogram file, "code hits" a line, into a list of hits indexed by code
 #
 # Lines starting with # are comments. The codes must run from 0 without a gap.
 proc code_density::read_histogram {path} {
-    if {![file readable $path]} {
-        error "code_density: no histogram at $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    set text [measure::read_text $path histogram]
 
     set hits {}
     set number 0

@@ -84,7 +84,7 @@ test read-1 {a histogram is read in code order, without its comments} -body {
 
 test read-2 {a missing file fails} -body {
     code_density::read_histogram /nonexistent/histogram.txt
-} -returnCodes error -match glob -result {code_density: no histogram at*}
+} -returnCodes error -match glob -result {measure: no histogram at*}
 
 test read-3 {an empty file fails} -body {
     code_density::read_histogram [makeFile "# code hits\n" empty.txt]
