@@ -46,7 +46,8 @@ module column_cosim (
     // Report each row's count at its signal crossing, because a transistor run
     // ends soon after it and never reaches valid.
     always @(posedge clk)
-        if (logic_core.phase == logic_core.SIGNAL_RAMP && !logic_core.stopped && !logic_core.cmp_sync)
+        if (logic_core.phase == logic_core.SIGNAL_RAMP && !logic_core.stopped && !logic_core.cmp_sync
+            && logic_core.armed)
             $display("row_code = %0d row_under = %0d", $signed(logic_core.counter), logic_core.under_seen);
 
 endmodule

@@ -74,6 +74,7 @@ module column_logic #(
     logic        ramp_phase, counting, last;
     logic        held_next;
     logic        stopped;
+    logic        armed, seen_high;
     logic        under_seen;
 
     function automatic logic [10:0] last_count(phase_t p);
@@ -169,9 +170,15 @@ module column_logic #(
         end
     end
 
-    // Count down on the reset ramp and up on the signal ramp until the first low
+    // Count down on the reset ramp and up on the signal ramp until the first low.
+    // The transfer pulls x below its trip in every row, and a column whose
+    // reset crossing comes early can still hold cmp low when the signal ramp
+    // starts. The signal ramp therefore counts from its start and stops only
+    // at a low after a high, so that such a stale low is not taken for the
+    // crossing.
     assign ramp_phase = phase == RESET_RAMP || phase == SIGNAL_RAMP;
-    assign counting   = ramp_phase && !stopped && cmp_sync;
+    assign armed      = phase == RESET_RAMP || seen_high;
+    assign counting   = ramp_phase && !stopped && (cmp_sync || !armed);
     assign last       = count == last_count(phase);
 
     always_comb begin
@@ -184,21 +191,27 @@ module column_logic #(
         if (!rst_n) begin
             counter    <= '0;
             stopped    <= 1'b0;
+            seen_high  <= 1'b0;
             under_seen <= 1'b0;
         end else if (phase == IDLE && start) begin
             counter    <= '0;
             stopped    <= 1'b0;
+            seen_high  <= 1'b0;
             under_seen <= 1'b0;
         end else if (ramp_phase) begin
             counter <= counter_next;
-            if (!cmp_sync)
+            if (!cmp_sync && armed)
                 stopped <= 1'b1;
+            if (cmp_sync)
+                seen_high <= 1'b1;
             if (phase == RESET_RAMP && ((count == '0 && !cmp_sync) || (last && counting)))
                 under_seen <= 1'b1;
 
             // Rearm for the signal ramp
-            if (last)
-                stopped <= 1'b0;
+            if (last) begin
+                stopped   <= 1'b0;
+                seen_high <= 1'b0;
+            end
         end
     end
 

@@ -43,7 +43,9 @@ module column_logic_tb;
     );
 
     // The comparator is unknown until the first reset has been applied
-    assign cmp = cmp_unknown ? 1'bx : model_cmp;
+    bit          cmp_low = 1'b0;
+
+    assign cmp = cmp_unknown ? 1'bx : model_cmp && !cmp_low;
 
     always #2 clk = ~clk;
 
@@ -544,9 +546,23 @@ module column_logic_tb;
         check(model.predicted_reset_count() > 64.0, "model: large v_az moves the reset crossing past its window");
         run_row("reset crossing after its window", 0.0, 1'b1, 1'b0, 1'b0, 1'b1);
         model.v_az = v_az - shift;
-        run_row("reset crossing before its window", 0.0, 1'b1, 1'b0, 1'b0, 1'b1);
+        run_row("reset crossing before its window", 0.0, 1'b1, 1'b0, 1'b1, 1'b1);
         model.v_az = v_az;
         run_row("dark after the window tests", 0.0, 1'b1);
+
+        // Comparator still low from the transfer when the signal ramp starts
+        $display("stale low at the signal ramp's start");
+        fork
+            begin
+                @(posedge px_tx);
+                cmp_low = 1'b1;
+                @(negedge ramp_rst);
+                repeat (2) @(posedge clk);
+                #1 cmp_low = 1'b0;
+            end
+        join_none
+        run_row("comparator low into the signal ramp", 0.0, 1'b1);
+        run_row("half scale after that", 0.5 * q_full_high, 1'b1);
 
         // Starts that the logic must ignore, then back-to-back rows
         $display("start during a row");
