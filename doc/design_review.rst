@@ -323,3 +323,141 @@ added cases H1 to H4.
        resistor's own noise.
      - Row ``steady_rows``; each filtered gate's spread over the crossings
        (``gate_*_drift_uv``) in the conversion and overexposure benches.
+
+The plan of the third stage (the model, the logic bench, the flow and the
+yield) was read in the same way and gave cases M1 to M5. A review of the
+landed column, with decks that give the shared lines their array load, gave
+cases R27 to R33. R27, R28 and R33 belong to the work on the column in an
+array (the comparator's supply, the reset drain's row load, the row noise) and
+stay open here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The model's ramp slope taken from the ramp bench's load is 1.6% faster
+       than the column's, whose extracted core slows it.
+     - at 85% of full scale the model reads about 14 LSB low, against 2
+     - The fit runs the ramp into the extracted core's ramp port with the
+       column's wire load.
+     - Row ``model_agreement`` at every corner; the model bench prints
+       ``fitted_slope_uv_per_count`` beside the linearity run's
+       ``linearity_slope_uv_per_count``.
+   * - M2
+     - A slip patched into ``cells/colamp.spice`` never reaches a bench,
+       because the core is extracted; a layout slip is refused by LVS; a slip
+       in a schematic block moves the fit and the transistors together.
+     - the model's circuit fault would never fail its row
+     - The fault is planted in a schematic block and aimed at an absolute
+       figure of the model, the full scale of ``model_gain``.
+     - The fault ``model_ramp_sink_doubled`` (the ramp's output sink at twice
+       its width) and its rerun of row ``model_full_scale``.
+   * - M3
+     - OpenROAD takes only one of -early and -late in one
+       ``set_timing_derate``; the stock grid's TopMetal rings need 16.5 um a
+       side, more than the stripe holds.
+     - the flow stops before timing or leaves no core
+     - Two derate commands; an own PDN_TCL without a ring; DIE_AREA and
+       CORE_AREA set by hand.
+     - The flow bench's rows ``flow_violations``, ``flow_setup_slack`` and
+       ``flow_hold_slack``.
+   * - M4
+     - Without the amplifier's release step at x the model's reset count is
+       48 to 50 against 34 on transistors.
+     - a row near full scale converts on transistors and reads over in the
+       model; no bench can push the crossing out of its window
+     - v_az, fitted from a release run of the extracted core, is a parameter
+       of the model.
+     - The model bench prints both reset counts of each level; the logic
+       bench pushes the reset crossing out of its window with v_az and
+       requires under.
+   * - M5
+     - Integer codes differ by a count where both crossings move by the same
+       fraction; the dark offset that CDS leaves is missing; a follower fit
+       over the low-gain range errs by 0.3 to 0.6 LSB at the high-gain 85%
+       level.
+     - most of the 2 LSB budget gone before the gain chain
+     - The agreement is taken between the model's crossing times and the
+       transistors' interpolated codes; the follower is fitted for each range
+       over its own charges; the model has a dark-offset term.
+     - Row ``model_agreement`` at every corner, with both integer code lists
+       printed.
+   * - R27
+     - The comparator's first stage is a PMOS common-source stage on vddl, so
+       its trip follows vddl: 4.06 LSB for a 1 mV step between the crossings
+       of a dark row at tt. Each comparator's vddl current steps when it
+       flips, so 2047 columns step vddl by 10 to 12 mA at counts that follow
+       the image.
+     - streaking, about 45 LSB through 1 Ohm of vddl grid
+     - Open. A differential first stage with a tail and a supply current that
+       does not depend on the output state, with the logic on a ground of its
+       own, belong to the work on the column in an array.
+     - Open: the streak bench and its vddl sensitivity row, with that work.
+   * - R28
+     - The benches' rd line carries one pixel, while a row flushes 2048
+       floating diffusions (65.7 pF, 130 to 180 pC). The far-end rd falls only
+       to 0.8 to 1.2 V in the 5-count flush, and rst and rd start on the same
+       edge.
+     - the flushed reset is not shown to flush in an array
+     - Open. rst leading rd, a flush of its far-end length and benches whose
+       rd line carries the rest of the row belong to the work on the column
+       in an array.
+     - Open: the history bench and the far-end flush depth on the loaded
+       line, with that work.
+   * - R29
+     - The old logic bench kept only the last rise and fall of each output in
+       a row and checked gain only when px_rst rose. A one-count px_tx pulse
+       at count 3 of the settling phase, az_cmp low for one count in the
+       gain-settling phase and gain switched at count 73 of that phase each
+       passed all of its checks.
+     - a transfer before the reset sample or a broken auto-zero would pass
+     - The bench around the model compares every phase output on every clock
+       with an expected row sequence of its own.
+     - ``make logic-slips``: each of the three slips, patched into a copy of
+       the RTL, fails the bench (89, 8 and 622 failures). The planted fault
+       ``logic_counts_up_in_reset_ramp`` fails row ``logic_bench``.
+   * - R30
+     - The back-to-back check read code at the valid edge that loads it, and
+       passed on the RTL only by Icarus's event order; the routed netlist
+       failed it. A stuck state machine hung the bench.
+     - a check that passes by event order; a bench that cannot fail on a hang
+     - Code and the flags are sampled away from the loading edge, and the
+       bench ends in ``$fatal`` after a bounded number of clocks.
+     - ``make logic-gates``: the bench on the flow's routed netlist at zero
+       delay ends with 0 failures. ``make logic-slips``: a sequencer stuck in
+       the settling phase ends in ``$fatal``.
+   * - R31
+     - The README named the wrong worst setup path; Magic's GDS write
+       reported 10 CIF problems that nothing checked; the 300-sample mismatch
+       record predated the flushed reset and the bias filters.
+     - records that do not say what was run
+     - The README names the routed result's path (phase[3] to az_amp's
+       flip-flop, 0.321 ns). ``layout/core.tcl`` saves Magic's feedback
+       after the write and fails on any entry that it does not name; the
+       THKOX entries are named harmless, because the kit's DRC is clean and
+       LVS matches. The 300 samples were run again on the present cells.
+     - ``make layout``; ``doc/mismatch-300.txt`` and the datasheet's yield.
+   * - R32
+     - The floating diffusion is 32.1 fF, 24.6 fF of it a 16 um2 cap_cmim:
+       4.99 uV/e-, so the read noise of 132 uV at tt is 26 e-. MIM layers are
+       opaque.
+     - the noise row is met in uV while the figure a camera designer reads is
+       high; the MIM must stay off the photodiode
+     - The datasheet gives the conversion gain, the read noise in electrons,
+       and the MIM's place and area. A smaller floating diffusion is later
+       work.
+     - ``doc/datasheet.md``.
+   * - R33
+     - The ramp's noise is 17 of 132 uV at tt (12 to 14% over the corners),
+       and the noise deck holds vdda, vddl and the ramp's reference
+       noiseless.
+     - visible row noise once the array's ramp buffer adds its own
+     - Open. The supply sensitivities and a row-noise limit belong to the
+       work on the column in an array and the shared ramp buffer.
+     - Open: the streak bench's sensitivities, with that work.

@@ -86,7 +86,46 @@ These figures come from the flow bench of `signoff run signoff/column.toml` in t
 | Utilization | 70.4% |
 | Wall time | 108 s |
 
-The setup slack at the slow corner is the logic's narrowest margin, on the path from the phase counter to the code register.
+The setup slack at the slow corner is the logic's narrowest margin, on the path from the phase register's bit 3 (phase[3]) to az_amp's flip-flop, as the routed design's report `6_finish.rpt` gives it. The paths into the code register have more slack.
+
+## Model and logic bench
+
+`model/column_model.sv` is a real-number SystemVerilog model of the analog column. It takes the row's photodiode charge (a real, in coulombs) and the logic's phase outputs, and drives the comparator output into `rtl/column_logic.sv`, which runs as it is. It holds one equation a block.
+
+| Block | Equation |
+|---|---|
+| pixel | dv_fd = -(q / c_fd) + dv_tx |
+| follower and load | dv_col = a_sf dv_fd + b_sf dv_fd^2, with a_sf and b_sf of the range in use |
+| amplifier | dv_out = min(-g_range dv_col, v_clamp) |
+| summing node | dv_x = k_out dv_out + k_ramp dv_ramp + v_az |
+| ramp | dv_ramp = -slope t + c_ramp t^2 from the ramp's start, t0 after the edge that releases it |
+| comparator | cmp falls t_d after dv_x crosses 0 |
+| dark offset | dark_offset counts added to the code |
+
+The model counts clock edges and sets cmp at each rising edge from x at that edge's time less t_d, so the synchronizer sees the count that the transistor column's asynchronous edge gives it, in Icarus and in Verilator alike. It reads its parameters from the file that `+model_params=PATH` names and ends with `$fatal` on a missing file, a missing or unknown name, or a value that does not parse. Its read noise is a Gaussian at `noise_fd` (132 uV at the floating diffusion, the noise bench's figure at tt) seeded by `+model_seed=N`, and it is zero in the agreement, code-density and logic runs.
+
+`scripts/model_fit.tcl` fits the parameters at the bench's corner from block runs of its own, which include the kit header and netlist that signoff gives a command bench (the core extracted, the other blocks schematic). Eight pixels with their column loads and lines give c_fd, dv_tx, and a_sf and b_sf of each range over that range's own charges. Two runs of the column cell with its pixel off and its line driven give the amplifier's gains and clamp, k_out and k_ramp from the levels at the crossings, v_az from the release, the ramp's slope, curvature and start delay at the core's own ramp port, and the dark offset. A short comparator run gives t_d at the ramp's slope. The fit never reads another bench's results and never sees the codes that the model is compared with. The ramp is fitted up to 200 counts before a crossing, because the comparator's input loads x more as x nears its trip and slows the ramp through Cr for about 150 counts before each crossing. k_out is taken from the crossing levels rather than from x itself, because the comparator's input capacitance changes with x.
+
+| Bench | Runs | Prints |
+|---|---|---|
+| `model` | the fit, the model with the RTL in Icarus at the five levels of `benches/linearity.sp`, and that deck on transistors at the same corner | error_lsb (largest difference between the model's crossing codes and the transistors' interpolated codes), both integer code lists, both reset counts, the fitted ramp slope beside the linearity run's |
+| `model_gain` | the fit and the model alone in both ranges | model_gain_ratio, model_full_scale_mv, model_conversion_gain_uv |
+| `model_dnl` | the fit and a code-density run of the model with the RTL, compiled by Verilator: a linear charge ramp over the high-gain range, 256 hits per code over 1024 codes (262,144 conversions) | dnl_lsb, inl_lsb, missing_codes, cpu_s |
+
+The code-density run leaves out the two end codes, which collect the ramp's overflow, as the course notes "Data Converter Performance Characterization" do (section "Linearity Measurements (testing)"). DNL is taken over codes 1 to 1022 against their mean, and INL is its running sum.
+
+The model's own rows hold its gain ratio within 4.00 ± 2% and its high-gain full scale on the column line within 100 to 150 mV. The transistor column's full scale spans 111.8 to 135.9 mV over the four corners, so the row leaves about 12 mV beyond each end of that span. The planted circuit fault `model_ramp_sink_doubled` draws the ramp's output sink at twice its width in `cells/ramp.spice`, a schematic block, which doubles the slope and moves the model's full scale to about 251 mV at tt.
+
+`tests/logic/column_logic_tb.sv` is the self-checking bench of the logic around the model (`make logic`, the command bench `logic`). It compares each phase output (px_rst, px_flush, px_tx, az_amp, az_cmp, ramp_rst, gain, bias_bypass) on every clock with a row sequence of its own, written from the row timing, so that an extra, a missing or a moved pulse fails. It converts rows of known charge in both ranges and checks each code within one count of the model's prediction, and it runs dark rows, a row at five times full scale (over), a reset crossing pushed out of its window by the model's v_az (under), a reset in each phase of a row, back-to-back starts, a start during a row and a change of range in both directions. It samples code and the flags away from the edge that loads them, and ends with `$fatal` when a row does not complete within a bounded number of clocks. It prints `failures` and `reset_unknowns`, the unknown outputs after a reset. `make logic-slips` applies each patch in `tests/logic/slips/` to a copy of the RTL and requires the bench to fail, and `make logic-gates` runs the bench on the flow's routed netlist at zero delay with the kit's cell models. The planted logic fault `logic_counts_up_in_reset_ramp` makes the counter count up in the reset ramp.
+
+| Run | Result |
+|---|---|
+| `make logic` | 0 failures, 0 reset unknowns, 57 rows |
+| `make logic-slips`: px_tx pulse at count 3 of the settling phase | fails, 89 failures |
+| `make logic-slips`: az_cmp low for one count in the gain-settling phase | fails, 8 failures |
+| `make logic-slips`: gain switched at count 73 of the gain-settling phase | fails, 622 failures |
+| `make logic-slips`: sequencer stuck in the settling phase | fails, ends in `$fatal` |
+| `make flow`, then `make logic-gates` (routed netlist, zero delay) | 0 failures, 0 reset unknowns |
 
 ## Results
 
