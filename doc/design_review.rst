@@ -420,7 +420,7 @@ stay open here.
      - The bench around the model compares every phase output on every clock
        with an expected row sequence of its own.
      - ``make logic-slips``: each of the three slips, patched into a copy of
-       the RTL, fails the bench (89, 8 and 622 failures). The planted fault
+       the RTL, fails the bench (92, 8 and 622 failures). The planted fault
        ``logic_counts_up_in_reset_ramp`` fails row ``logic_bench``.
    * - R30
      - The back-to-back check read code at the valid edge that loads it, and

@@ -38,7 +38,7 @@ Every bias gate of the column is filtered or sampled in the column, because the 
 
 The pixel's reset device has its drain on a row line of its own, rd. The logic's px_flush pulls rd low for the first 5 counts of the 35-count pixel reset while rst is on, so the floating diffusion is set to the line's low level whatever the previous row left, and then soft-resets from there to about 2.01 V at ss_cold. rst and its drain both at vdda had left the reset level dependent on the previous row's signal by up to 30 LSB (`doc/failures/soft-reset-memory.md`). The row benches drive rd as they drive rst and tx, through a level shifter, inverters on vrow and the RC of a 2048-pixel row line, with a kit NOR gate in front that inverts px_flush.
 
-The logic lets the column line settle for 50 counts after the pixel reset before the ramp's 42-count fall in auto-zero. The comparator is released first and the ramp returns to its start 2 counts later, both with the amplifier still in reset, because the fall drags the amplifier's virtual ground and, through Cin, the column line, and the return steps them (doc/attempts/col-settle.md). The amplifier samples the line 53 counts after the return, and the reset ramp begins 10 counts later. The transfer takes 150 counts, the signal ramp 1088 and the code is out in 5, so a row takes 1499 counts (6.00 us) from the pixel reset to the end of valid, within the benches' 6 us row period, and 1574 counts when its gain range differs from the previous row's. The gain is latched at start, and a row whose range differs from the switches' present one begins with 75 counts in which the amplifier and the comparator stay in reset, because the gain switches' step drives the comparator's auto-zero loop, whose time constant is near 100 ns at ss_hot. Reset leaves the high range. At start-up the row benches hold rst and tx high while the ramp's mirror charges, then reset with rd pulled low and transfer once, so the first row starts in the state that a dark row leaves, with the floating diffusion below its reset level at every corner.
+The logic lets the column line settle for 50 counts after the pixel reset before the ramp's 42-count fall in auto-zero. The comparator is released first and the ramp returns to its start 2 counts later, both with the amplifier still in reset, because the fall drags the amplifier's virtual ground and, through Cin, the column line, and the return steps them (doc/attempts/col-settle.md). The amplifier samples the line 53 counts after the return, and the reset ramp begins 10 counts later. The transfer takes 150 counts, the signal ramp 1088 and the code is out in 5, so a row takes 1499 counts (6.00 us) from the pixel reset to the end of valid, within the benches' 6 us row period, and 1574 counts when its gain range differs from the previous row's. The gain is latched at start, and a row whose range differs from the switches' present one begins with 75 counts in which the amplifier and the comparator stay in reset, because the gain switches' step drives the comparator's auto-zero loop, whose time constant is near 100 ns at ss_hot. Reset leaves the high range. The transfer takes x below its trip in every row, so the signal ramp counts from its start and stops only at a comparator low that follows a high, because a column whose reset crossing comes early can still hold the low of the transfer on the ramp's first count (`doc/failures/stale-comparator-low.md`). At start-up the row benches hold rst and tx high while the ramp's mirror charges, then reset with rd pulled low and transfer once, so the first row starts in the state that a dark row leaves, with the floating diffusion below its reset level at every corner.
 
 ## Layout
 
@@ -116,12 +116,12 @@ The code-density run leaves out the two end codes, which collect the ramp's over
 
 The model's own rows hold its gain ratio within 4.00 ± 2% and its high-gain full scale on the column line within 100 to 150 mV. The transistor column's full scale spans 111.8 to 135.9 mV over the four corners, so the row leaves about 12 mV beyond each end of that span. The planted circuit fault `model_ramp_sink_doubled` draws the ramp's output sink at twice its width in `cells/ramp.spice`, a schematic block, which doubles the slope and moves the model's full scale to about 251 mV at tt.
 
-`tests/logic/column_logic_tb.sv` is the self-checking bench of the logic around the model (`make logic`, the command bench `logic`). It compares each phase output (px_rst, px_flush, px_tx, az_amp, az_cmp, ramp_rst, gain, bias_bypass) on every clock with a row sequence of its own, written from the row timing, so that an extra, a missing or a moved pulse fails. It converts rows of known charge in both ranges and checks each code within one count of the model's prediction, and it runs dark rows, a row at five times full scale (over), a reset crossing pushed out of its window by the model's v_az (under), a reset in each phase of a row, back-to-back starts, a start during a row and a change of range in both directions. It samples code and the flags away from the edge that loads them, and ends with `$fatal` when a row does not complete within a bounded number of clocks. It prints `failures` and `reset_unknowns`, the unknown outputs after a reset. `make logic-slips` applies each patch in `tests/logic/slips/` to a copy of the RTL and requires the bench to fail, and `make logic-gates` runs the bench on the flow's routed netlist at zero delay with the kit's cell models. The planted logic fault `logic_counts_up_in_reset_ramp` makes the counter count up in the reset ramp.
+`tests/logic/column_logic_tb.sv` is the self-checking bench of the logic around the model (`make logic`, the command bench `logic`). It compares each phase output (px_rst, px_flush, px_tx, az_amp, az_cmp, ramp_rst, gain, bias_bypass) on every clock with a row sequence of its own, written from the row timing, so that an extra, a missing or a moved pulse fails. It converts rows of known charge in both ranges and checks each code within one count of the model's prediction, and it runs dark rows, a row at five times full scale (over), a reset crossing pushed out of its window by the model's v_az (under), a dark row whose comparator is still low from the transfer when the signal ramp starts, a reset in each phase of a row, back-to-back starts, a start during a row and a change of range in both directions. It samples code and the flags away from the edge that loads them, and ends with `$fatal` when a row does not complete within a bounded number of clocks. It prints `failures` and `reset_unknowns`, the unknown outputs after a reset. `make logic-slips` applies each patch in `tests/logic/slips/` to a copy of the RTL and requires the bench to fail, and `make logic-gates` runs the bench on the flow's routed netlist at zero delay with the kit's cell models. The planted logic fault `logic_counts_up_in_reset_ramp` makes the counter count up in the reset ramp.
 
 | Run | Result |
 |---|---|
-| `make logic` | 0 failures, 0 reset unknowns, 57 rows |
-| `make logic-slips`: px_tx pulse at count 3 of the settling phase | fails, 89 failures |
+| `make logic` | 0 failures, 0 reset unknowns, 59 rows |
+| `make logic-slips`: px_tx pulse at count 3 of the settling phase | fails, 92 failures |
 | `make logic-slips`: az_cmp low for one count in the gain-settling phase | fails, 8 failures |
 | `make logic-slips`: gain switched at count 73 of the gain-settling phase | fails, 622 failures |
 | `make logic-slips`: sequencer stuck in the settling phase | fails, ends in `$fatal` |
@@ -212,7 +212,7 @@ Every row holds at these crossings. The colload row was run again (`signoff sim 
 
 ## Usage
 
-The design needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog 13, Magic, Netgen, KLayout with its Python module, Tcl with tcllib, GNU make, and `signoff`, the project's sign-off command. The logic flow needs the OpenROAD flow scripts under `$FLOW_HOME` (default `/opt/orfs/flow`) with OpenROAD, Yosys, GNU time and PyYAML. Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The design needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog 13, Verilator 5 with g++, Magic, Netgen, KLayout with its Python module, Tcl with tcllib, GNU make, and `signoff`, the project's sign-off command. The logic flow needs the OpenROAD flow scripts under `$FLOW_HOME` (default `/opt/orfs/flow`) with OpenROAD, Yosys, GNU time and PyYAML. Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 To convert a dark and a mid-scale high-gain row at typical and print their codes:
 
@@ -228,7 +228,9 @@ To run every test, as CI does:
 make test
 ```
 
-`make test` builds the logic's simulation and the core's layout from source, runs the Tcl tests of the measurements and of the flow's report parsing, the logic's own testbench and the layout rule checks with their tests, runs `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending`. `bash .ci/run` installs the Debian packages that this needs, runs `make row` and then `make test`. Longer runs are make targets whose results are recorded here: `make mismatch` (300 fpn samples), `make mismatch-case` (one case of the mismatch split) and `make crossings`.
+`make test` builds the logic's simulation, the Verilated code-density run and the core's layout from source, runs the Tcl tests of the measurements, the fit, code density, yield, plots and the flow's report parsing, the logic bench around the model and the layout rule checks with their tests, runs `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending`. `bash .ci/run` installs the Debian packages that this needs, runs `make row` and then `make test`. Longer runs are make targets whose results are recorded here: `make mismatch` (300 fpn samples), `make mismatch-case` (one case of the mismatch split), `make crossings`, `make logic-slips` and `make logic-gates` (after `make flow`). `make yield` computes the array yield from the committed mismatch records, and `make plots` draws the datasheet's curves from the run folders that `signoff run signoff/column.toml` leaves (it installs Debian's gnuplot-nox where it is missing).
+
+The datasheet is `doc/datasheet.md`.
 
 ## Files
 
@@ -237,9 +239,10 @@ make test
 | `cells/` | one SPICE subcircuit a block (the bias filters in `biasfilter.spice`), with the core and column tops |
 | `layout/` | the core's Magic script, the LU.b, wide-metal and paired-cut checks, and the layout view |
 | `rtl/column_logic.sv` | conversion control, synchronizer and 12-bit up/down counter |
+| `model/` | the real-number model, its Icarus top and the Verilator top and main of the code-density run |
 | `flow/` | the logic's ORFS configuration, SDC, power grid and flow script |
 | `benches/` | ngspice decks, the photodiode model, the row driver and the references |
-| `scripts/` | Tcl measurement of row codes, INL, CDS and ramp noise, the mismatch split and report, and the range crossings |
-| `tests/` | tcltest tests of the measurements, the layout rule tests with their text cases, the logic's testbench and the planted faults |
+| `scripts/` | Tcl measurement of row codes, INL, CDS and ramp noise, the model's fit and benches, code density, yield, the datasheet's plots, the mismatch split and report, and the range crossings |
+| `tests/` | tcltest tests of the measurements, the fit, code density, yield and plots, the layout rule tests with their text cases, the logic bench with its slips, and the planted faults |
 | `signoff/` | configurations, the specification's locked limits and the pending list |
-| `doc/` | the design review's table, the mismatch and noise records, the notes on design failures and the attempts on rows that missed |
+| `doc/` | the datasheet and its plots, the design review's table, the mismatch and noise records, the notes on design failures and the attempts on rows that missed |
