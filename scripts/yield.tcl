@@ -2,6 +2,8 @@
 
 package require Tcl 8.6
 
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
 namespace eval yield {
     # the array and each column's window about the array's mean
     variable columns 2048
@@ -295,14 +297,11 @@ proc yield::sigma_limits {{share ""}} {
         offset_alone [expr {$offset_window / $alone}] gain_alone [expr {$gain_window / $alone}]]
 }
 
-# Read a whole file, failing if it is missing
+# Read a whole record, failing if it is missing
 proc yield::read_text {path} {
-    if {![file readable $path]} {
+    if {[catch {measure::read_text $path record} text]} {
         fail "no record at $path"
     }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
     return $text
 }
 
