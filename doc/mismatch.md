@@ -24,7 +24,7 @@ On the schematic, before the first-side switch XMaz was lengthened to 0.5u, the 
 | ss_hot | 0.089% | 0.113 LSB |
 | ff_hot | 0.088% | 0.063 LSB |
 
-A sigma from 30 samples scatters by about 13% (one sigma), and its 95% interval runs from 0.80 to 1.34 times the value. `make mismatch` therefore runs 300 samples at ss_cold, the corner that read highest on the schematic, and writes `doc/mismatch-300.txt`. It was last run on the design before the flushed reset and the bias filters, and was not run again on the final cells. On the extracted core it gave a gain sigma over mean of 0.078% (95% interval 0.072 to 0.084%) and an offset sigma of 0.103 LSB (0.096 to 0.112 LSB), with no failed run and no sample outside 2 LSB of offset or 1% of gain, so the 0.10% and 0.25 LSB budgets hold at that corner. The run took about 60 minutes on five cores shared with other jobs. Over those samples the reset crossing spreads with a sigma of 3.5 counts, from 17 to 37 counts, all inside the 64-count reset ramp, as it did with a sigma of 2 to 3.7 counts in the 30-sample runs of the earlier design; CDS cancels it, and the reset_window row (32 ± 8 counts) judges the nominal column only.
+A sigma from 30 samples scatters by about 13% (one sigma), and its 95% interval runs from 0.80 to 1.34 times the value. `make mismatch` therefore runs 300 samples at ss_cold, the corner that read highest on the schematic, and writes `doc/mismatch-300.txt`. On the present cells and the fixed signal-ramp stop (`make mismatch MISMATCH_JOBS=6`, extracted core) it gives a gain sigma over mean of 0.085% (95% interval 0.078 to 0.092%) and an offset sigma of 0.062 LSB (0.057 to 0.067 LSB), with no failed run and no sample outside 2 LSB of offset or 1% of gain, so the 0.10% and 0.25 LSB budgets hold at that corner. The run took about 60 minutes on six cores shared with other jobs. The run before the fix lost sample 51 (`doc/failures/stale-comparator-low.md`), and on the design before the flushed reset and the bias filters the same run gave 0.078% and 0.103 LSB. Over the 300 samples the logic's reset count (the first row of each run log) has a mean of 27.6 and a sigma of 4.0 counts, from 15 to 39 counts, all inside the 64-count reset ramp (3.5 counts, 17 to 37, on the earlier design); CDS cancels it, and the reset_window row (32 ± 8 counts) judges the nominal column only.
 
 ## Matched areas
 
