@@ -74,19 +74,19 @@ These figures come from the flow bench of `signoff run signoff/column.toml` in t
 
 | Figure | Slow | Fast |
 |---|---|---|
-| Worst setup slack | 0.321 ns | 0.885 ns |
-| Worst hold slack | 0.129 ns | 0.129 ns |
+| Worst setup slack | 0.554 ns | 0.884 ns |
+| Worst hold slack | 0.117 ns | 0.121 ns |
 
 | Figure | Value |
 |---|---|
 | Routing violations | 0 |
-| Cells, fill excluded | 441 (6303 um2) |
+| Cells, fill excluded | 442 (6349 um2) |
 | Die | 24.64 by 399.42 um |
 | Core | 22.56 by 396.9 um, 105 rows, 8954 um2 |
-| Utilization | 70.4% |
-| Wall time | 108 s |
+| Utilization | 70.9% |
+| Wall time | 152 s, on a shared machine |
 
-The setup slack at the slow corner is the logic's narrowest margin, on the path from the phase register's bit 3 (phase[3]) to az_amp's flip-flop, as the routed design's report `6_finish.rpt` gives it. The paths into the code register have more slack.
+The setup slack at the slow corner is the logic's narrowest margin, on the path from the phase register's bit 3 (phase[3]) to the flip-flop of code[11], as the routed design's report `6_finish.rpt` gives it. Before the signal ramp's stop was changed (`doc/failures/stale-comparator-low.md`), the routed design's worst path ran from phase[3] to az_amp's flip-flop with 0.321 ns, and code[11] had 0.51 ns (OpenSTA on that design's routed database and parasitics at the slow library).
 
 ## Model and logic bench
 
@@ -169,9 +169,17 @@ Every figure in the table comes from `signoff run signoff/column.toml` inside `b
 | Half-scale code after three low-gain rows at 90% against after a dark row | history | 0.086 LSB | 0.023 to 0.43 | 1 LSB |
 | Column line's reset level in those two rows | history | 15.8 mV | 12.2 to 21.1 | 5 mV, unmet, pending |
 | Gain ratio from the codes of equal charge | history | 3.997 | 3.997 to 4.010 | 4.00 ± 2% |
+| Model against the transistor codes at five levels | model | 0.34 LSB | 0.31 to 0.50 | 2 LSB |
+| Fitted ramp slope against the linearity run's | model | 479.7, 479.4 uV/count | 437.0 to 531.6 | |
+| Model's gain ratio | model_gain | 4.0005 | 3.9995 to 4.0010 | 4.00 ± 2% |
+| Model's high-gain full scale on the column line | model_gain | 123.1 mV | 112.2 to 136.5 | 100 to 150 mV |
+| Model's conversion gain at the floating diffusion | model_gain | 5.00 uV/e- | 4.63 to 5.41 | |
+| DNL of the model's code-density run | model_dnl | 0.0039 LSB | 0.0039 | 0.3 LSB, stretch |
+| INL of that run, missing codes | model_dnl | 0.14 LSB, 0 | 0.14 to 0.36, 0 | |
+| Logic bench failures, unknown outputs after reset | logic | 0, 0 | | 0, 0 |
 | Core area | layout | 24.64 by 404.9 um, 9977 um2 | | |
 
-The core's own configuration, `signoff run signoff/core.toml`, ends in SIGNOFF PASS with phase margins of 96.1 to 97.3 deg (high gain), 91.3 to 91.7 deg (low gain) and 89.0 to 94.6 deg (comparator auto-zero) on the extracted core with the via arrays and the TopMetal2 shield. The column configuration ends in SIGNOFF OPEN: every row that fails is on `signoff/pending`, which holds the model's stage and the one unmet row below.
+The core's own configuration, `signoff run signoff/core.toml`, ends in SIGNOFF PASS with phase margins of 96.1 to 97.3 deg (high gain), 91.3 to 91.7 deg (low gain) and 89.0 to 94.6 deg (comparator auto-zero) on the extracted core with the via arrays and the TopMetal2 shield. The column configuration ends in SIGNOFF OPEN: the one row that fails, history_col_reset, is on `signoff/pending`, and so are its attempts. Its three planted faults (the column load's gates swapped, the ramp's sink doubled and the counter counting up in the reset ramp) each fail their row.
 
 The column line's reset level after bright rows (history_col_reset) is the one row that is not met. The flushed reset sets the floating diffusion to the same level after bright and dark rows, but after a bright row the line starts its reset about 0.45 V low, and while the follower pulls it back up, its gate lifts the floating diffusion, during the recharge and after rst falls. The codes of the two rows still agree within 0.43 LSB at every corner, against 30 LSB before the flushed reset, so the conversion gain no longer follows the image. Eight attempts are recorded in `doc/attempts/history-col-reset.md`, and the row stays on the pending list at its best figure.
 
@@ -179,11 +187,11 @@ Column power is taken from vdda, with the three bench references, and from vddl.
 
 The full-scale bench converts 100% of the nominal full scale (125 mV on col) at tt to code 1040, because the extracted ramp runs 1.6% slow. The ramp slope follows the cap_cmim corner, and the array trims its shared ramp.
 
-The whole of `bash .ci/run` in a fresh clone, with `make row`, every bench at the four corners, the 30-sample mismatch run at tt, the logic flow and both configurations, took 13 min 14 s on 8 cores, with nothing else running (13 min 45 s and 16 min 50 s in two earlier runs of this design). The colload row comes from the last of those runs, after the colload bench was made to wait for the filtered load; the other figures did not change between them.
+The whole of `bash .ci/run` in a fresh clone, with `make row`, every bench at the four corners, the 30-sample mismatch run at tt, the model's three benches, the logic flow and both configurations, took 24 min 45 s on 8 cores while a 300-sample mismatch run of six ngspice jobs shared the machine. The three model benches take about 3.3, 1 and 1.6 CPU-minutes a corner (`model`, `model_gain`, `model_dnl`, measured with `signoff sim` at tt), most of `model`'s time being its transistor linearity run. Before the model, the same run took 13 to 17 minutes with nothing else running.
 
 ### Mismatch
 
-The fpn bench was split by what draws mismatch (`make mismatch-case`) on the core's schematic, block by block at ff_hot and into capacitors and transistors at tt, and the results are in `doc/mismatch.md`. On the cells before the flushed reset and the bias filters the transistors gave 0.021% (tt) and 0.030% (ff_hot) and the capacitors 0.078% (tt). On the design before the T switch, the capacitors gave 0.074% of gain sigma at ff_hot and the transistors 0.051%, and the largest transistor term was the comparator's auto-zero switch leaking into x (0.079% alone). On the extracted core and the final cells the 30-sample gain sigma is 0.088 to 0.093% and the offset sigma 0.053 to 0.069 LSB over the four corners. `make mismatch` runs 300 samples at ss_cold, the corner with the highest 30-sample gain sigma on the schematic, and writes `doc/mismatch-300.txt`. Its last run was on the design before the flushed reset and the bias filters, and it was not run again on the final cells: it gave a gain sigma over mean of 0.078% (95% interval 0.072 to 0.084%) and an offset sigma of 0.103 LSB (0.096 to 0.112 LSB), with no failed run and no sample outside 2 LSB of offset or 1% of gain. The decomposition was also run on that earlier design.
+The fpn bench was split by what draws mismatch (`make mismatch-case`) on the core's schematic, block by block at ff_hot and into capacitors and transistors at tt, and the results are in `doc/mismatch.md`. On the cells before the flushed reset and the bias filters the transistors gave 0.021% (tt) and 0.030% (ff_hot) and the capacitors 0.078% (tt). On the design before the T switch, the capacitors gave 0.074% of gain sigma at ff_hot and the transistors 0.051%, and the largest transistor term was the comparator's auto-zero switch leaking into x (0.079% alone). On the extracted core and the final cells the 30-sample gain sigma is 0.088 to 0.093% and the offset sigma 0.053 to 0.069 LSB over the four corners. `make mismatch` runs 300 samples at ss_cold, the corner with the highest 30-sample gain sigma on the schematic, and writes `doc/mismatch-300.txt`. Its first run on the present cells lost sample 51, whose early reset crossing left the comparator low from the transfer at the signal ramp's start (`doc/failures/stale-comparator-low.md`). On the fixed logic (`make mismatch MISMATCH_JOBS=6`) it gives a gain sigma over mean of 0.085% (95% interval 0.078 to 0.092%) and an offset sigma of 0.062 LSB (0.057 to 0.067 LSB), with no failed run and no sample outside 2 LSB of offset or 1% of gain. The decomposition was run on the design before the flushed reset and the bias filters and not again. The array yield from these records is in the datasheet (`make yield`).
 
 ### Range crossings
 

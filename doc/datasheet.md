@@ -92,16 +92,18 @@ The Source column says what was simulated. Extracted means the core from its ext
 | Full scale on the column line, high gain | 111.8 | 122.7 | 135.9 | mV | extracted | CI |
 | Ramp slope | 437 | 479 | 531 | uV/count | extracted | CI |
 | Gain ratio, low to high | 4.001 | 4.003 | 4.008 | | extracted | CI |
-| Model gain ratio | | | | | model | not yet run |
-| Model full scale on the column line | | | | mV | model | not yet run |
+| Model gain ratio | 3.9995 | 4.0005 | 4.0010 | | model | CI |
+| Model full scale on the column line, high gain | 112.2 | 123.1 | 136.5 | mV | model | CI |
 | Read noise at the floating diffusion (.noise estimate) | 126 | 132 | 150 | uV rms | extracted | CI |
 | Read noise | 26.4 | 26.4 | 32.3 | e- rms | extracted | CI, sim pixel |
 | Row noise, the shared ramp's share of the read noise | 3.2 | 3.4 | 3.8 | e- rms | extracted | CI, sim pixel |
 | Dynamic range, high gain | 59.1 | 60.8 | 61.0 | dB | extracted | from the rows above |
 | Dynamic range, low-gain full well over high-gain read noise | 71.2 | 72.9 | 73.1 | dB | extracted | from the rows above |
 | End-point INL at five levels | 0.06 | 0.10 | 0.21 | LSB | extracted | CI |
-| Model against transistors at five levels | | | | LSB | model | not yet run |
-| DNL, code-density test | | | | LSB | model | not yet run |
+| Model against transistors at five levels | 0.31 | 0.34 | 0.50 | LSB | model, extracted | CI |
+| DNL, code-density test, 256 hits per code | 0.0039 | 0.0039 | 0.0039 | LSB | model | CI |
+| INL, code-density test | 0.14 | 0.14 | 0.36 | LSB | model | CI |
+| Missing codes, code-density test | 0 | 0 | 0 | | model | CI |
 | Dark code | 0 | 0 | 0 | | extracted | CI |
 | Reset crossing in its 64-count ramp | 25.9 | 32.2 | 32.9 | counts | extracted | CI |
 | Offset sigma, 30 samples | 0.053 | 0.069 | 0.069 | LSB | extracted | fpn 30 |
@@ -130,7 +132,7 @@ The cap_cmim corner moves C_FD and the ramp's capacitor together, so the full sc
 | ss_hot | 34.60 | 4.630 | 28.43 | 29.12 | 114.38 | 117.13 | 112.1 | 149.7, 32.3 | 3.78 |
 | ff_hot | 29.62 | 5.409 | 28.93 | 29.62 | 115.83 | 118.61 | 136.5 | 142.7, 26.4 | 3.61 |
 
-The runs are `signoff sim signoff/column.toml BENCH --corner CORNER --out build/plots/BENCH-CORNER` for pixel, linearity and gain_ratio, on the cells and layout of the CI run. `tclsh scripts/plots.tcl` prints the electrons per LSB and the column line's full scale of each run that you give it. The nominal full-scale charge of the benches, 4.727 fC (29.5 ke-), reads code 1040 at tt. The model's full scale at each corner is not filled in, because the model bench has not run yet.
+The runs are `signoff sim signoff/column.toml BENCH --corner CORNER --out build/plots/BENCH-CORNER` for pixel, linearity and gain_ratio, on the cells and layout of the CI run. `tclsh scripts/plots.tcl` prints the electrons per LSB and the column line's full scale of each run that you give it. The nominal full-scale charge of the benches, 4.727 fC (29.5 ke-), reads code 1040 at tt. The model's full scale (model_gain bench of the CI run) is 123.1 mV at tt, 112.2 mV at ss_cold, 112.3 mV at ss_hot and 136.5 mV at ff_hot, within 0.6 mV of the column line at code 1024 in the table.
 
 ## Floating-diffusion capacitor
 
@@ -142,15 +144,15 @@ The logic goes through the PDK's stock OpenROAD flow in a stripe of the column's
 
 | Figure | Value |
 |---|---|
-| Cells, fill excluded | 441 |
-| Cell area | 6303 um2 |
+| Cells, fill excluded | 442 |
+| Cell area | 6349 um2 |
 | Die | 24.64 by 399.42 um |
-| Utilization | 70.4% |
+| Utilization | 70.9% |
 | Routing violations | 0 |
-| Worst setup slack, slow (1.08 V, 125 C) | 0.321 ns, from phase[3] to az_amp's flop |
-| Setup slack of code[11], slow | 0.51 ns |
-| Worst setup slack, fast (1.32 V, -40 C) | 0.885 ns |
-| Worst hold slack, slow and fast | 0.129 ns |
+| Worst setup slack, slow (1.08 V, 125 C) | 0.554 ns, from phase[3] to code[11]'s flip-flop |
+| Worst setup slack, fast (1.32 V, -40 C) | 0.884 ns, cmp into the synchronizer's first stage |
+| Worst hold slack, slow | 0.117 ns |
+| Worst hold slack, fast | 0.121 ns |
 
 The column load, the bias filters, the level shifters and the phase buffers have no drawn layout, so the column's total area is not given. The core and the logic each take a stripe of 24.64 um, 404.9 um and 399.42 um long.
 
@@ -170,26 +172,30 @@ which runs `scripts/yield.tcl` on the committed records: the 30-sample runs of e
 | ss_cold | 30 | 0.053 (0.042 to 0.071) | 0.090 (0.072 to 0.121) | 2.3e-25 | 2.9e-13 |
 | ss_hot | 30 | 0.062 (0.049 to 0.083) | 0.093 (0.074 to 0.125) | 1.2e-23 | 2.6e-12 |
 | ff_hot | 30 | 0.069 (0.055 to 0.093) | 0.088 (0.070 to 0.118) | 1.3e-26 | 5.8e-14 |
-| ss_cold | 299 of 300 | 0.060 (0.055 to 0.065) | 0.084 (0.078 to 0.092) | 4.5e-29 | 2.4e-24 |
+| ss_cold | 300 | 0.062 (0.057 to 0.067) | 0.085 (0.078 to 0.092) | 5.3e-29 | 2.8e-24 |
 
 To keep 99.9% of 2048-column arrays, a column may fail at a rate of 4.9e-7, which is a two-sided z of 5.03. Split equally between offset and gain, each takes 2.4e-7 (z = 5.16), which allows an offset sigma of 0.387 LSB and a gain sigma of 0.194% together. Taken alone, the offset sigma may reach 0.398 LSB or the gain sigma 0.199%. The largest upper bounds of the records, 0.093 LSB of offset and 0.125% of gain, lie 4.2 and 1.55 times below these limits. Note that the specification's own limit on the offset sigma (0.5 LSB) would lose 12% of arrays to offset alone.
 
-In the recorded 300-sample run, one sample (sample 51) gave no figures, and the normal model above leaves it out. Its run log shows that its dark row read code -15 where its comparator crossings give -0.25. Its reset crossing came at count 13.6, against about 26 for the nominal column at ss_cold, and its comparator output was still low when the signal ramp began, so the counter stopped at the ramp's first count. Over the 300 samples the logic's reset count (in the run logs) has a mean of 27.6 and a sigma of 4.0 counts, so such a column lies about 3 sigma out. Taken as a failing column, one in 300 is a rate of 3.3e-3 (95% interval 8.4e-5 to 1.8e-2), and even at the lower bound 16% of arrays would hold such a column. The recorded run therefore does not show an array yield of 99.9%. The normal model holds it by a wide margin for the spread of offset and gain, but a dark row in a column whose reset crossing comes this early read 15 LSB low.
+The first 300-sample run on the present cells lost one sample (sample 51). That column's reset crossing came at count 13.6, against a mean of 27.6 and a sigma of 4.0 counts, and its comparator was still low from the transfer when the signal ramp began, so the counter stopped on the ramp's first count and every dark row read 15 LSB low. At one column in 300, most arrays would hold such a column. The logic now stops the signal ramp's count only at a low that follows a high (`doc/failures/stale-comparator-low.md`), and the record above is the 300-sample run on the fixed logic, in which every sample converted and none lies outside 2 LSB or 1% of the mean.
+
+Note that 300 samples without a failure bound a column's failure rate only to 1.2e-2 (95%, counted directly), so the array yield above rests on the normal model of the offset and gain spread. A failure mechanism outside that model, such as the one above, shows only as a failed or outlying sample.
 
 ## Curves
 
-Each plot is drawn by `make plots` (`scripts/plots.tcl` with gnuplot) from the run folders that it names in its footnote. The PNGs here were drawn from `signoff sim signoff/column.toml BENCH --corner CORNER` runs of the linearity bench at the four corners and of the gain_ratio and history benches at tt, and from the mismatch records.
+Each plot is drawn by `make plots` (`scripts/plots.tcl` with gnuplot) from the run folders that it names in its footnote. The PNGs here were drawn with `make plots PLOT_RUNS=FOLDER` from the run folders that the CI run's `signoff run signoff/column.toml` left (the linearity bench at the four corners, the gain_ratio, history, model, model_gain and model_dnl benches at tt), and from the mismatch records.
 
 ![Transfer in both ranges](plots/transfer.png)
 
-The transfer shows the transistor codes of the linearity, gain_ratio and history benches at tt against the charge of each row. The model's line in both ranges is not drawn yet, because the model_gain bench has not run.
+The transfer shows the transistor codes of the linearity, gain_ratio and history benches at tt against the charge of each row. The lines are the model's codes from the model_gain bench of the CI run at tt, fitted from block runs and never from these codes.
 
 ![End-point INL at five levels](plots/inl.png)
 
-The INL is taken against the line through the first and last of the five rows, over their column steps, as the linearity bench takes it. The model's INL at the same levels is not drawn yet.
+The INL is taken against the line through the first and last of the five rows, over their column steps, as the linearity bench takes it. The dashed lines are the model's crossing codes and the transistors' interpolated codes of the model bench at tt, each against its own end-point line over the rows' charge.
 
 ![Array yield against sigma](plots/yield.png)
 
-Each curve holds the other sigma at zero. The marks are the recorded sigmas with their 95% intervals, and the dashed line is the sigma that alone keeps 99.9% of arrays. The failed sample is not in the curves.
+Each curve holds the other sigma at zero. The marks are the recorded sigmas with their 95% intervals, and the dashed line is the sigma that alone keeps 99.9% of arrays. The curves take the sigmas as normal.
 
-The DNL of the code-density run is not drawn yet, because the model_dnl bench has not run.
+![DNL of the code-density run](plots/dnl.png)
+
+The DNL comes from the model_dnl bench of the CI run at tt: the model with the Verilated RTL converts a slow linear charge ramp over the high-gain range, 256 hits per code over 1024 codes, with the model's read noise off. The two end codes collect the ramp's overflow and are left out, as the course notes "Data Converter Performance Characterization" do (section "Linearity Measurements (testing)"). Each code then receives 255 to 257 hits, so the DNL is the 1/256 step of a count, and its sign follows the ramp's curvature, which gives the upper codes slightly more hits. The INL of the same run is 0.14 LSB at tt and 0.36 LSB at ss_cold. No code is missing at any corner.
