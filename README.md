@@ -84,7 +84,7 @@ These figures come from the flow bench of `signoff run signoff/column.toml` in t
 | Die | 24.64 by 399.42 um |
 | Core | 22.56 by 396.9 um, 105 rows, 8954 um2 |
 | Utilization | 70.9% |
-| Wall time | 152 s, on a shared machine |
+| Wall time | 75 s |
 
 The setup slack at the slow corner is the logic's narrowest margin, on the path from the phase register's bit 3 (phase[3]) to the flip-flop of code[11], as the routed design's report `6_finish.rpt` gives it. Before the signal ramp's stop was changed (`doc/failures/stale-comparator-low.md`), the routed design's worst path ran from phase[3] to az_amp's flip-flop with 0.321 ns, and code[11] had 0.51 ns (OpenSTA on that design's routed database and parasitics at the slow library).
 
@@ -187,7 +187,7 @@ Column power is taken from vdda, with the three bench references, and from vddl.
 
 The full-scale bench converts 100% of the nominal full scale (125 mV on col) at tt to code 1040, because the extracted ramp runs 1.6% slow. The ramp slope follows the cap_cmim corner, and the array trims its shared ramp.
 
-The whole of `bash .ci/run` in a fresh clone, with `make row`, every bench at the four corners, the 30-sample mismatch run at tt, the model's three benches, the logic flow and both configurations, took 24 min 45 s on 8 cores while a 300-sample mismatch run of six ngspice jobs shared the machine. The three model benches take about 3.3, 1 and 1.6 CPU-minutes a corner (`model`, `model_gain`, `model_dnl`, measured with `signoff sim` at tt), most of `model`'s time being its transistor linearity run. Before the model, the same run took 13 to 17 minutes with nothing else running.
+The whole of `bash .ci/run` in a fresh clone, with `make row`, every bench at the four corners, the 30-sample mismatch run at tt, the model's three benches, the logic flow and both configurations, took 15 min 42 s on 8 cores with nothing else running (24 min 45 s in an earlier run of the same design while a 300-sample mismatch run of six ngspice jobs shared the machine, with the same figures). The three model benches take about 3.3, 1 and 1.6 CPU-minutes a corner (`model`, `model_gain`, `model_dnl`, measured with `signoff sim` at tt), most of `model`'s time being its transistor linearity run. Before the model, the same run took 13 to 17 minutes with nothing else running.
 
 ### Mismatch
 
