@@ -4,7 +4,7 @@ package require Tcl 8.6
 
 namespace eval measure {
     namespace export read_text read_table column edges row_codes logged_codes endpoint_inl cds_noise kt_over_c ramp_noise
-    namespace export extent overshoot ring read_raw noise_sources change code_ratio
+    namespace export extent overshoot ring read_raw noise_sources change code_ratio spice_number
 }
 
 # Read a whole file, naming what it should hold if it is missing
@@ -16,6 +16,18 @@ proc measure::read_text {path what} {
     set text [read $handle]
     close $handle
     return $text
+}
+
+# Read a SPICE number with its scale suffix
+proc measure::spice_number {word} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    if {![regexp -nocase {^([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?$} $word -> value suffix]} {
+        error "measure: '$word' is not a SPICE number"
+    }
+    if {$suffix ne ""} {
+        set value [expr {$value * [dict get $scales [string tolower $suffix]]}]
+    }
+    return [expr {double($value)}]
 }
 
 # Read a table written by ngspice wrdata with wr_vecnames and wr_singlescale

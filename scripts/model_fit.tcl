@@ -229,18 +229,6 @@ proc fit::follower {steps columns} {
 }
 
 # Read a SPICE number with its scale suffix
-proc fit::spice_number {text} {
-    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
-    if {![regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(t|g|meg|k|m|u|n|p|f)?$} $text -> number suffix]
-            || ![string is double -strict $number]} {
-        fail "'$text' is not a SPICE number"
-    }
-    if {$suffix eq ""} {
-        return [expr {double($number)}]
-    }
-    return [expr {$number * [dict get $scales [string tolower $suffix]]}]
-}
-
 # The high-gain full-scale charge of the row benches
 proc fit::full_scale_charge {} {
     variable root
@@ -248,7 +236,7 @@ proc fit::full_scale_charge {} {
     if {![regexp -line {^\.param\s+q_fs\s*=\s*(\S+)\s*$} $text -> value]} {
         fail "benches/charge.inc sets no q_fs"
     }
-    return [spice_number $value]
+    return [measure::spice_number $value]
 }
 
 # Times of the logic's edges, as the clock edges that launched them

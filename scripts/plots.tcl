@@ -17,18 +17,6 @@ proc plots::fail {message} {
     error "plots: $message"
 }
 
-# Read a SPICE number with its scale suffix
-proc plots::spice_number {word} {
-    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6}
-    if {![regexp -nocase {^([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)(meg|[fpnumk])?$} $word -> value suffix]} {
-        fail "'$word' is not a SPICE number"
-    }
-    if {$suffix ne ""} {
-        set value [expr {$value * [dict get $scales [string tolower $suffix]]}]
-    }
-    return [expr {double($value)}]
-}
-
 # Name a run folder's bench, corner and netlist for a plot's footnote
 #
 # signoff leaves each run in .../spec/BENCH/CORNER. The kit's MOS take
@@ -92,7 +80,7 @@ proc plots::deck_rows {folder} {
     if {![regexp -line {^\.param q_fs=(\S+)} $deck -> full_scale]} {
         fail "the deck in $folder has no q_fs"
     }
-    set full_scale [spice_number $full_scale]
+    set full_scale [measure::spice_number $full_scale]
 
     # rises of the start and the photodiode pulses
     set starts {}
@@ -100,7 +88,7 @@ proc plots::deck_rows {folder} {
     foreach {time level} [source_value $deck Vstart] {
         set high [level_high $level]
         if {$high && !$previous} {
-            lappend starts [spice_number $time]
+            lappend starts [measure::spice_number $time]
         }
         set previous $high
     }
@@ -112,7 +100,7 @@ proc plots::deck_rows {folder} {
     foreach {time level} [source_value $deck Ipd] {
         set share [charge_share $level]
         if {$share > 0 && $previous == 0} {
-            lappend pulses [list [spice_number $time] $share]
+            lappend pulses [list [measure::spice_number $time] $share]
         }
         set previous $share
     }
@@ -123,7 +111,7 @@ proc plots::deck_rows {folder} {
     foreach start $starts next [concat [lrange $starts 1 end] 1e9] {
         set high 0
         foreach {time level} $gains {
-            if {[spice_number $time] <= $start} {
+            if {[measure::spice_number $time] <= $start} {
                 set high [level_high $level]
             }
         }
@@ -148,7 +136,7 @@ proc plots::run_rows {folder} {
         fail "the deck in $folder has no vddl"
     }
     set table [measure::read_table [file join $folder rows.txt]]
-    set timing [measure::row_codes $table $period [expr {[spice_number $vddl] / 2.0}]]
+    set timing [measure::row_codes $table $period [expr {[measure::spice_number $vddl] / 2.0}]]
     set rows [deck_rows $folder]
     if {[llength $timing] != [llength $rows]} {
         fail "$folder converts [llength $timing] rows, but its deck starts [llength $rows]"

@@ -62,6 +62,19 @@ test read-4 {columns are found in any case} -body {
     measure::column [measure::read_table $path] v(cmp)
 } -result {1 0}
 
+test number-1 {SPICE scale suffixes} -body {
+    list [near [measure::spice_number 2.5u] 2.5e-6 1e-18] [near [measure::spice_number 4.727f] 4.727e-15 1e-27] \
+        [measure::spice_number 3meg] [measure::spice_number 3M] [measure::spice_number 2] [measure::spice_number 0]
+} -result {1 1 3000000.0 0.003 2.0 0.0}
+
+test number-2 {a word that is not a number fails} -body {
+    measure::spice_number 2.5q
+} -returnCodes error -result {measure: '2.5q' is not a SPICE number}
+
+test number-3 {a garbled number fails} -body {
+    measure::spice_number 4.7x
+} -returnCodes error -match glob -result {measure: *not a SPICE number}
+
 test edges-1 {a rising ramp crosses at the interpolated time} -body {
     set crossings [measure::edges {0 1 2 3} {0 0.4 0.8 1.2} 0.6 rise]
     near [lindex $crossings 0] 1.5 1e-12

@@ -142,11 +142,6 @@ test depth-known {depth of a linear ramp after its start delay} -body {
     list [near [fit::depth $ramp 110e-9] 0.01 1e-12] [fit::depth $ramp 5e-9]
 } -result {1 0.0}
 
-test spice-number {scale suffixes, and a garbled number} -body {
-    list [relative [fit::spice_number 4.727f] 4.727e-15 1e-12] [fit::spice_number 2] \
-        [catch {fit::spice_number 4.7x}]
-} -result {1 2.0 1}
-
 test comparator-delay {delay from x crossing its stored level to the logic seeing cmp fall} -body {
     set columns [dict create time {} x {} cmp {}]
     for {set step 0} {$step <= 5400} {incr step} {

@@ -97,16 +97,7 @@ proc linearity_rows {} {
     return $rows
 }
 
-# numbers and decks
-test number-1 {SPICE suffixes scale} -body {
-    list [near [plots::spice_number 2.5u] 2.5e-6 1e-18] [near [plots::spice_number 4.727f] 4.727e-15 1e-27] \
-        [plots::spice_number 3meg] [plots::spice_number 0]
-} -result {1 1 3000000.0 0.0}
-
-test number-2 {a word that is not a number fails} -body {
-    plots::spice_number 2.5q
-} -returnCodes error -result {plots: '2.5q' is not a SPICE number}
-
+# decks
 test deck-1 {each row gets its range and its share of the full-scale charge} -body {
     set run [fake_run ratio gain_ratio [list [dict create range high share 0.9 step 0.1 code 900] \
         [dict create range low share 3.6 step 0.4 code 920] [dict create range high share 0 step 0 code 0.4]]]
