@@ -22,36 +22,13 @@ module model_top;
     always #2 clk = ~clk;
 
     column_logic logic_core (
-        .clk         (clk),
-        .rst_n       (rst_n),
-        .start       (start),
-        .gain_hi     (gain_hi),
-        .cmp         (cmp),
-        .px_rst      (px_rst),
-        .px_flush    (px_flush),
-        .px_tx       (px_tx),
-        .az_amp      (az_amp),
-        .az_cmp      (az_cmp),
-        .ramp_rst    (ramp_rst),
-        .gain        (gain),
-        .bias_bypass (bias_bypass),
-        .code        (code),
-        .valid       (valid),
-        .over        (over),
-        .under       (under)
+        .clk, .rst_n, .start, .gain_hi, .cmp,
+        .px_rst, .px_flush, .px_tx, .az_amp, .az_cmp, .ramp_rst, .gain, .bias_bypass,
+        .code, .valid, .over, .under
     );
 
     column_model model (
-        .clk      (clk),
-        .charge   (charge),
-        .px_rst   (px_rst),
-        .px_flush (px_flush),
-        .px_tx    (px_tx),
-        .az_amp   (az_amp),
-        .az_cmp   (az_cmp),
-        .ramp_rst (ramp_rst),
-        .gain     (gain),
-        .cmp      (cmp)
+        .clk, .charge, .px_rst, .px_flush, .px_tx, .az_amp, .az_cmp, .ramp_rst, .gain, .cmp
     );
 
     // Keep the reset count, which the code alone does not show
@@ -97,6 +74,8 @@ module model_top;
             while (!valid) begin
                 @(negedge clk);
                 waited++;
+                if (waited > 2 * row_counts)
+                    $fatal(1, "model_top: row %0d gave no valid within %0d counts", row, 2 * row_counts);
             end
             $display("row %0d range %s charge %g code %0d over %0d under %0d reset_count %0d reset_crossing %.6f signal_crossing %.6f predicted_code %.6f predicted_reset_count %.6f fd %.9g col %.9g",
                      row, range_name, row_charge, $signed(code), over, under, reset_count,

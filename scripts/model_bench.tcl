@@ -91,9 +91,7 @@ proc bench::compile {} {
 
 # Run the model on rows of "range charge", with the read noise off
 proc bench::run_model {parameters rows} {
-    set handle [open $parameters r]
-    set text [read $handle]
-    close $handle
+    set text [measure::read_text $parameters parameters]
     if {![regsub -line {^noise_fd\s+\S+} $text "noise_fd     0" text]} {
         fail "$parameters has no noise_fd"
     }
