@@ -187,7 +187,7 @@ Column power is taken from vdda, with the three bench references, and from vddl.
 
 The full-scale bench converts 100% of the nominal full scale (125 mV on col) at tt to code 1040, because the extracted ramp runs 1.6% slow. The ramp slope follows the cap_cmim corner, and the array trims its shared ramp.
 
-The whole of `bash .ci/run` in a fresh clone, with `make row`, every bench at the four corners, the 30-sample mismatch run at tt, the model's three benches, the logic flow and both configurations, took 15 min 42 s on 8 cores with nothing else running (24 min 45 s in an earlier run of the same design while a 300-sample mismatch run of six ngspice jobs shared the machine, with the same figures). The three model benches take about 3.3, 1 and 1.6 CPU-minutes a corner (`model`, `model_gain`, `model_dnl`, measured with `signoff sim` at tt), most of `model`'s time being its transistor linearity run. Before the model, the same run took 13 to 17 minutes with nothing else running.
+The whole of `bash .ci/run` in a fresh clone, with `make row`, every bench at the four corners, the 30-sample mismatch run at tt, the model's three benches, the logic flow and both configurations, took 15 min 45 s on 8 cores with nothing else running (24 min 45 s in an earlier run of the same design while a 300-sample mismatch run of six ngspice jobs shared the machine, with the same figures). The three model benches take about 3.3, 1 and 1.6 CPU-minutes a corner (`model`, `model_gain`, `model_dnl`, measured with `signoff sim` at tt), most of `model`'s time being its transistor linearity run. Before the model, the same run took 13 to 17 minutes with nothing else running.
 
 ### Mismatch
 
