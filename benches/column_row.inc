@@ -119,6 +119,7 @@ let amp_out = v(xcol.xcore.out)
 let gate_amp = v(xcol.pbias_amp_f)
 let gate_cmp = v(xcol.ibias_cmp_f)
 let gate_load = v(xcol.xload.shift_f)
-wrdata rows.txt ramp_rst az_amp cmp col ramp over x amp_out gate_amp gate_cmp gate_load
+let well_over_pin = v(xpd.well) - v(xpd.pin)
+wrdata rows.txt ramp_rst az_amp cmp col ramp over x amp_out gate_amp gate_cmp gate_load well_over_pin
 rusage time
 .endc

@@ -295,6 +295,11 @@ proc overexposure {table} {
     figure x_min_v $low
     figure x_max_v $high
 
+    # the photodiode's well above its pinning voltage over the whole run, which
+    # a transfer that moves exactly the collected charge never gives
+    lassign [measure::extent $times [measure::column $table well_over_pin] [lindex $times 0] [lindex $times end]] low high
+    figure well_over_pin_uv [expr {1e6 * max($high, 0.0)}]
+
     # follow the amplifier's output from the bright row's transfer to its signal ramp
     set start [expr {[dict get $bright reset_start] + 64 * $period}]
     set end [dict get $bright signal_start]
