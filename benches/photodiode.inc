@@ -13,9 +13,11 @@ Cstore well pin {cpd}
 Rkeep well pin 1e13
 
 * pd follows the well while charge is left. Charge that fills the well is
-* limited to what brings it back to vpin within 1 ns, so the well can never
-* overshoot vpin and an empty photodiode carries no current.
-Bgate pd well I = min(100u*(v(pd)-v(well)), {cpd}*max(v(pin)-v(well),0)/1n)
+* limited to what brings it back to vpin with a 5 ns time constant, so the
+* well never passes vpin and an empty photodiode carries no current. Gear
+* integration carries such a decay past its end once a step exceeds half the
+* time constant; the benches' largest step, 0.9 ns, is under a fifth of it.
+Bgate pd well I = min(100u*(v(pd)-v(well)), {cpd}*max(v(pin)-v(well),0)/5n)
 
 * collection, a tiny node capacitance and a DC path for the operating point
 Icollect well vss PULSE(0 {qsig/tlen} {ton} 0.5n 0.5n {tlen-0.5n} 1)
