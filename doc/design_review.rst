@@ -461,3 +461,10 @@ stay open here.
      - Open. The supply sensitivities and a row-noise limit belong to the
        work on the column in an array and the shared ramp buffer.
      - Open: the streak bench's sensitivities, with that work.
+   * - B1
+     - The row benches' 0.9 ns step carried the photodiode's well past vpin
+       and misplaced the transfer gate's returned charge; image lag read
+       0.026 LSB, not 0.50.
+     - a false datasheet figure
+     - 5 ns refill; chgtol 0.1 fC.
+     - Row ``photodiode_well``; ``image_lag``.

@@ -164,11 +164,12 @@ Every figure in the table comes from `signoff run signoff/column.toml` inside `b
 | Select device's drop at the reset level and at 85% of full scale | pixel | 5.95, 5.37 mV | 4.3 to 8.1 | |
 | x margin to its rails in a row at 5 times full scale | overexposure | 316 mV | 291 to 344 | 0 mV |
 | Clamp swing-back in that row | overexposure | 3.5% | 2.6 to 4.3 | 5% |
-| Dark row after that row against the dark row before | overexposure | 0.026 LSB | 0.026 to 0.19 | 1 LSB |
-| First two dark rows after start-up | overexposure | 0.041 LSB | 0.016 to 0.087 | 1 LSB |
-| Half-scale code after three low-gain rows at 90% against after a dark row | history | 0.086 LSB | 0.023 to 0.43 | 1 LSB |
+| Dark row after that row against the dark row before | overexposure | 0.50 LSB | 0.47 to 0.60 | 1 LSB |
+| Photodiode's well above its pinning voltage over that run | overexposure | 0 uV | 0 to 0 | 1 uV |
+| First two dark rows after start-up | overexposure | 0.023 LSB | 0.015 to 0.083 | 1 LSB |
+| Half-scale code after three low-gain rows at 90% against after a dark row | history | 0.30 LSB | 0.088 to 0.47 | 1 LSB |
 | Column line's reset level in those two rows | history | 15.8 mV | 12.2 to 21.1 | 5 mV, unmet, pending |
-| Gain ratio from the codes of equal charge | history | 3.997 | 3.997 to 4.010 | 4.00 ± 2% |
+| Gain ratio from the codes of equal charge | history | 3.995 | 3.995 to 4.007 | 4.00 ± 2% |
 | Model against the transistor codes at five levels | model | 0.34 LSB | 0.31 to 0.50 | 2 LSB |
 | Fitted ramp slope against the linearity run's | model | 479.7, 479.4 uV/count | 437.0 to 531.6 | |
 | Model's gain ratio | model_gain | 4.0005 | 3.9995 to 4.0010 | 4.00 ± 2% |
@@ -181,7 +182,7 @@ Every figure in the table comes from `signoff run signoff/column.toml` inside `b
 
 The core's own configuration, `signoff run signoff/core.toml`, ends in SIGNOFF PASS with phase margins of 96.1 to 97.3 deg (high gain), 91.3 to 91.7 deg (low gain) and 89.0 to 94.6 deg (comparator auto-zero) on the extracted core with the via arrays and the TopMetal2 shield. The column configuration ends in SIGNOFF OPEN: the one row that fails, history_col_reset, is on `signoff/pending`, and so are its attempts. Its three planted faults (the column load's gates swapped, the ramp's sink doubled and the counter counting up in the reset ramp) each fail their row.
 
-The column line's reset level after bright rows (history_col_reset) is the one row that is not met. The flushed reset sets the floating diffusion to the same level after bright and dark rows, but after a bright row the line starts its reset about 0.45 V low, and while the follower pulls it back up, its gate lifts the floating diffusion, during the recharge and after rst falls. The codes of the two rows still agree within 0.43 LSB at every corner, against 30 LSB before the flushed reset, so the conversion gain no longer follows the image. Eight attempts are recorded in `doc/attempts/history-col-reset.md`, and the row stays on the pending list at its best figure.
+The column line's reset level after bright rows (history_col_reset) is the one row that is not met. The flushed reset sets the floating diffusion to the same level after bright and dark rows, but after a bright row the line starts its reset about 0.45 V low, and while the follower pulls it back up, its gate lifts the floating diffusion, during the recharge and after rst falls. The codes of the two rows still agree within 0.48 LSB at every corner, against 30 LSB before the flushed reset, so the conversion gain no longer follows the image. Eight attempts are recorded in `doc/attempts/history-col-reset.md`, and the row stays on the pending list at its best figure.
 
 Column power is taken from vdda, with the three bench references, and from vddl. The kit buffers on vddd that drive the phases are left out. The read noise is an estimate from `.noise`, because ngspice has no periodic noise analysis and its devices are silent in a transient. The column's noise is taken in the hold state and weighted by the CDS transfer over the 214 counts between the two crossings. To that are added the quantization of both counts and the ramp's own noise, which CDS does not cancel because the ramp is reset between its two ramps. The ramp is shared by the array, so its share is row noise, which the bench prints beside the read noise that still includes it. The read noise fell from 184 to 220 uV to 126 to 150 uV with the bias filters, and `doc/noise.md` gives the share of each source before and after. At ss_hot the noise deck's hold state leaves the amplifier's output 14 mV from its reset-state level, which the bench prints (`out_shift_mv`).
 
@@ -199,9 +200,9 @@ Each block's bench was run once outside CI on the final cells at the crossings t
 
 | Bench | Figure | ss_cold | ff_hot_3v0 | ff_cold_3v6 | ss_hot_passives_bcs | ff_hot_passives_wcs |
 |---|---|---|---|---|---|---|
-| pixel | dark_shift_lsb | 0.0008935 | 0.015846 | 0.00019326 | 0.018008 | 0.018501 |
-| pixel | charge_error_pct | 0.0068799 | 0.005952 | 0.0036823 | 0.002967 | 0.0059966 |
-| colload | colload_margin_mv | 170.94 | 114.72 | 178.25 | 81.369 | 184.76 |
+| pixel | dark_shift_lsb | 5.5742e-05 | 0.021889 | 0.0020101 | 0.0235 | 0.022972 |
+| pixel | charge_error_pct | 0 | 0.01116 | 0.008101 | 0.008901 | 0.0094232 |
+| colload | colload_margin_mv | 170.98 | 114.72 | 178.25 | 81.371 | 184.76 |
 | colamp | gain_high | 3.9843 | 3.9773 | 3.9832 | 3.9789 | 3.9779 |
 | colamp | gain_low | 0.99608 | 0.99433 | 0.99582 | 0.99472 | 0.99447 |
 | colamp | settle_ns | 223.35 | 282.42 | 199.21 | 258.9 | 282.45 |
@@ -216,7 +217,7 @@ Each block's bench was run once outside CI on the final cells at the crossings t
 | stability | pm_low_deg | 91.652 | 91.42 | 91.388 | 91.502 | 91.549 |
 | stability | pm_cmp_az_deg | 88.958 | 94.472 | 94.314 | 90.778 | 94.748 |
 
-Every row holds at these crossings. The colload row was run again (`signoff sim build/crossings/column.toml colload --corner CORNER`) after its bench was made to wait for the filtered load to settle; the first run had read the ss_cold margin 31 mV high. The amplifier settles in 199 to 282 ns on the extracted core, with its slowest figures at the two fast and hot crossings. At ff with 3.6 V and -20 C, the column load keeps 178 mV of margin, and with bcs passives against ss transistors at 85 C 81 mV, its lowest (rppd's resistance is then lowest and the sink's saturation voltage highest). The ramp slope follows cap_cmim by ±10%.
+Every row holds at these crossings. The amplifier settles in 199 to 282 ns on the extracted core, with its slowest figures at the two fast and hot crossings. At ff with 3.6 V and -20 C, the column load keeps 178 mV of margin, and with bcs passives against ss transistors at 85 C 81 mV, its lowest (rppd's resistance is then lowest and the sink's saturation voltage highest). The ramp slope follows cap_cmim by ±10%.
 
 ## Usage
 

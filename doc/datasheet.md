@@ -113,8 +113,8 @@ The Source column says what was simulated. Extracted means the core from its ext
 | Amplifier phase margin, high gain | 96.1 | 96.9 | 97.3 | deg | extracted | CI, CI core |
 | Amplifier phase margin, low gain | 91.3 | 91.5 | 91.7 | deg | extracted | CI, CI core |
 | Comparator phase margin in auto-zero | 89.0 | 93.8 | 94.6 | deg | extracted | CI |
-| Dark row after a row at 5 times full scale | 0.026 | 0.026 | 0.19 | LSB | extracted | CI |
-| Half-scale code after three bright low-gain rows | 0.023 | 0.086 | 0.43 | LSB | extracted | CI |
+| Dark row after a row at 5 times full scale | 0.47 | 0.50 | 0.60 | LSB | extracted | CI |
+| Half-scale code after three bright low-gain rows | 0.088 | 0.30 | 0.47 | LSB | extracted | CI |
 | Column line's reset level after those rows (unmet, limit 5 mV) | 12.2 | 15.8 | 21.1 | mV | extracted | CI |
 | Column power, ramp and counter excluded | 84.6 | 99.4 | 114.4 | uW | extracted | CI |
 | Core area | | 9977 | | um2 | layout | `make layout` |

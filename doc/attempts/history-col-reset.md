@@ -21,6 +21,6 @@ A shorter flush leaves more of the reset for the line to come back while rst is 
 
 The pixel-only deck gains about a factor of 3 when rd is pulled only to a level just below the soft reset's, from 2.0 to 2.25 V at tt, because fd is then held hard while the line comes most of the way back. That level must track the reset device's threshold and vdda over the corners, which needs a replica reference that sinks every row's flush current, and with the 140 ns reset it gained little (4.9 against 5.3 mV). Twice the fd capacitance cuts the coupling and left 3.8 mV there, but it halves the conversion gain and doubles the full-scale charge, beyond what the bench photodiode's 40 fF holds in low gain. The whole column, where the line's rise also kicks the amplifier's input node, read about 1.7 times the pixel-only figure at the start, so none of these is expected to reach 5 mV on it; they were not run on the whole column.
 
-The codes of the two half-scale rows agree within 0.22 LSB at every corner, against the 1 LSB of history_code, so the shift costs no code. What is left is in the column line's recovery: it settles with a time constant near 55 ns at tt from the follower's bias current and the amplifier's input, and the reset cannot be made long enough for it. The row stays on the pending list at its best figure, attempt 3.
+The codes of the two half-scale rows agree within half of history_code's 1 LSB at every corner (figures below), so the shift costs little code. What is left is in the column line's recovery: it settles with a time constant near 55 ns at tt from the follower's bias current and the amplifier's input, and the reset cannot be made long enough for it. The row stays on the pending list at its best figure, attempt 3.
 
-On the extracted core with the bias filters, attempt 3 reads 15.8 mV at tt, and the half-scale codes agree within 0.14 LSB (`signoff sim signoff/column.toml history --corner tt`).
+On the extracted core with the bias filters, attempt 3 reads 15.8 mV at tt (12.2 to 21.1 mV over the four corners), and the half-scale codes agree within 0.30 LSB at tt and 0.48 LSB at every corner, in the history bench of the CI run.
