@@ -31,4 +31,4 @@ Runs of the over-exposure deck at tt on the extracted core, the first through `s
 
 The slower refill alone stops the well at vpin but leaves the lag 15% low. The tighter tolerance alone resolves the lag, but it leaves the well 0.05 uV above vpin, which depends on the step control. The two together read the lag within 0.01 LSB of the 0.1 ns run, at about a third of its time.
 
-The history bench rests on the same charge. At tt the well's level before each of its two half-scale rows agrees with a 0.2 ns run within 0.5 uV (0.02 aC), and code_shift_lsb reads 0.30 (0.086 before the fix). Its value still moves by a few hundredths of an LSB with the step and the tolerance (0.26 at 0.01 fC, 0.33 at 0.2 ns with the default tolerance), because each code is read from interpolated comparator edges.
+The history bench rests on the same charge. At tt the well's level before each of its two half-scale rows agrees with a 0.2 ns run within 0.5 uV (0.02 aC), and code_shift_lsb reads 0.30 (0.086 before the fix). Its value still moves by a few hundredths of an LSB with the step and the tolerance (0.26 at 0.01 fC, 0.32 at 0.2 ns with 0.1 fC, 0.33 at 0.2 ns with the default tolerance), because each code is read from interpolated comparator edges.
