@@ -16,7 +16,7 @@ Rkeep well pin 1e13
 * limited to what brings it back to vpin with a 5 ns time constant, so the
 * well never passes vpin and an empty photodiode carries no current. Gear
 * integration carries such a decay past its end once a step exceeds half the
-* time constant; the benches' largest step, 0.9 ns, is under a fifth of it.
+* time constant; the benches' largest steps, 1 ns at most, are a fifth of it.
 Bgate pd well I = min(100u*(v(pd)-v(well)), {cpd}*max(v(pin)-v(well),0)/5n)
 
 * collection, a tiny node capacitance and a DC path for the operating point

@@ -355,7 +355,8 @@ test ratio-3 {a garbled code fails} -body {
 # the logic's code lines in run.log. Each row is a dict of reset and code
 # counts (code empty for a row that never crosses), col step, over and x, and
 # optionally the column line's reset level and its creep per count after the
-# transfer.
+# transfer, and the photodiode well's level against vpin after the transfer
+# (4.7 mV below it otherwise).
 proc column_run {folder rows} {
     set period 4e-9
     set length 1500
@@ -367,7 +368,7 @@ proc column_run {folder rows} {
         lappend events $row
         incr index
     }
-    set lines [list "time ramp_rst az_amp cmp col ramp over x amp_out gate_amp gate_cmp gate_load"]
+    set lines [list "time ramp_rst az_amp cmp col ramp over x amp_out gate_amp gate_cmp gate_load well_over_pin"]
     set log ""
     set end [expr {([llength $rows] * $length + 10) * $period}]
     set over 0.0
@@ -380,6 +381,7 @@ proc column_run {folder rows} {
         set ramp 1.8
         set x 0.6
         set amp_out 0.65
+        set well -4.7e-3
         foreach row $events {
             set count [expr {($time - [dict get $row start]) / $period}]
             if {$count < 0 || $count >= $length} {
@@ -407,6 +409,9 @@ proc column_run {folder rows} {
             if {$count >= 241} {
                 set col [expr {$level - [dict get $row step]}]
             }
+            if {[dict exists $row well] && $count >= 300} {
+                set well [dict get $row well]
+            }
             if {[dict exists $row creep] && $count >= 300} {
                 set col [expr {$col + [dict get $row creep] * ($count - 300)}]
             }
@@ -427,7 +432,7 @@ proc column_run {folder rows} {
         # a steady gate, a gate kicked while cmp is low, and a gate creeping 1 mV/us
         set gate_cmp [expr {$cmp < 0.6 ? 0.3502 : 0.35}]
         lappend lines [list $time $ramp_rst $az_amp $cmp $col $ramp $over $x $amp_out 2.1 $gate_cmp \
-            [expr {0.57 + 1e3 * $time}]]
+            [expr {0.57 + 1e3 * $time}] $well]
     }
     foreach row $events {
         append log "reset_count = [expr {int([dict get $row reset])}]\n"
@@ -471,8 +476,15 @@ test post-1 {the over-exposure run gives lag, steady rows, x margin and the clam
     set found [figures [post overexposure $folder]]
     list [format %.3f [dict get $found steady_lsb]] [format %.3f [dict get $found lag_lsb]] \
         [dict get $found over_bright] [dict get $found over_dark] [format %.1f [dict get $found x_margin_mv]] \
-        [format %.0f [dict get $found clamp_ring_pct]] [format %.1f [dict get $found col_step_bright_mv]]
-} -result {0.250 0.500 1 0 200.0 14 600.0}
+        [format %.0f [dict get $found clamp_ring_pct]] [format %.1f [dict get $found col_step_bright_mv]] \
+        [dict get $found well_over_pin_uv]
+} -result {0.250 0.500 1 0 200.0 14 600.0 0}
+
+test post-1b {a well that passes its pinning voltage in the bright row gives its highest level in uV} -body {
+    set folder [column_run [makeDirectory over_well_run] [list \
+        $dark $dark [dict replace $bright well 2.5e-6] [dict replace $dark well 1e-6]]]
+    format %.2f [dict get [figures [post overexposure $folder]] well_over_pin_uv]
+} -result {2.50}
 
 test post-2 {a row that never crosses without the over flag fails} -body {
     set folder [column_run [makeDirectory unflagged_run] [list \
