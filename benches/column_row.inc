@@ -85,12 +85,6 @@ R2 mid line 1.6k
 C2 line 0 2.5p
 .ends row_driver
 
-* The step control's charge tolerance is 0.1 fC, not the default 10 fC,
-* because a row's code rests on attocoulombs: when tx closes, the transfer
-* gate's channel returns about 190 aC to the photodiode, 2.2 aC more after a
-* bright row than after a dark one, and the next row transfers it.
-.option chgtol=1e-16
-
 * write the row table for the post script
 .control
 set wr_singlescale

@@ -3,6 +3,11 @@ Column reset history: a half-scale row after bright rows and after a dark row
 .param mm_pixel=1 mm_ramp=1
 .include column_row.inc
 
+* The rows after bright rows carry the charge that the transfer gate returns
+* to the photodiode when it closes, which the step control resolves only with
+* a charge tolerance of 0.1 fC (the over-exposure bench has the figures).
+.option chgtol=1e-16
+
 * Rows: low-gain dark, low gain at half the high-gain full scale, three
 * low-gain rows at 90 % of their range, high-gain half scale, high-gain dark
 * and high-gain half scale again. The first and the sixth row change the gain

@@ -3,6 +3,12 @@ Column over-exposure: two dark rows, a row at five times full scale, a dark row
 .param mm_pixel=1 mm_ramp=1
 .include column_row.inc
 
+* The lag rests on attocoulombs: when tx closes, the transfer gate's channel
+* returns about 190 aC to the photodiode, 2.2 aC more after the bright row than
+* after a dark one, and the next row transfers it. The step control's charge
+* tolerance is therefore 0.1 fC here, not the default 10 fC.
+.option chgtol=1e-16
+
 Vstart start_a 0 pwl(0 0
 + 2.5u 0 2.5003u {vddl} 2.54u {vddl} 2.5403u 0
 + 8.5u 0 8.5003u {vddl} 8.54u {vddl} 8.5403u 0

@@ -15,4 +15,4 @@ The first three attempts were sized in a pixel-only deck (pixel, column load and
 
 Attempts 1 and 2 remove the fd dependence but not the lag. With the channel pinched off, pd charges to its final level through a subthreshold tail, and a dark transfer leaves pd where the next one finds it, so the tail continues over the rows. With fd held fixed, pd at the end of each transfer rose by about 45 mV per decade of rows over 20 rows, and the charge left in the well moved with it by about 0.34 fF times that rise. A bright transfer restarts the tail, so the lag grows with the log of the number of dark rows before the bright one, and a sensor running for thousands of rows would read about 10 LSB. The pixel-only figures above are therefore not comparable with a running sensor.
 
-Attempt 3 removes the junction whose charge followed fd. With tx at vdd, pd equals fd when tx closes, so no tail carries over, and what is left of the fd dependence is the gate's overlap and gate-edge junction on pd. The figures of the last row come from the over-exposure bench of the CI run (`signoff run signoff/column.toml`) on the extracted core, whose row benches hold the step control's charge tolerance at 0.1 fC.
+Attempt 3 removes the junction whose charge followed fd. With tx at vdd, pd equals fd when tx closes, so no tail carries over, and what is left of the fd dependence is the gate's overlap and gate-edge junction on pd. The figures of the last row come from the over-exposure bench of the CI run (`signoff run signoff/column.toml`) on the extracted core, whose deck holds the step control's charge tolerance at 0.1 fC.

@@ -10,7 +10,7 @@ Two errors of the 0.9 ns step nearly cancelled.
 Fix:
 
 - `benches/photodiode.inc` refills the well with a 5 ns time constant, more than five times the largest step, so that the well cannot pass vpin.
-- `benches/column_row.inc` sets chgtol to 0.1 fC for every row bench.
+- The over-exposure and history benches set chgtol to 0.1 fC, because their figures rest on the charge that one row leaves to the next.
 - The over-exposure bench prints the well's highest level above vpin over the run (`well_over_pin_uv`), and the row `photodiode_well` holds it to 1 uV. It read 53.5 uV at tt before the fix, and 0 at every corner after it.
 
 Runs of the over-exposure deck at tt on the extracted core, the first through `signoff sim` alone on the machine, the others by hand from copies of its run folder with four to eight runs sharing the machine:
@@ -32,3 +32,5 @@ Runs of the over-exposure deck at tt on the extracted core, the first through `s
 The slower refill alone stops the well at vpin but leaves the lag 15% low. The tighter tolerance alone resolves the lag, but it leaves the well 0.05 uV above vpin, which depends on the step control. The two together read the lag within 0.01 LSB of the 0.1 ns run, at about a third of its time.
 
 The history bench rests on the same charge. At tt the well's level before each of its two half-scale rows agrees with a 0.2 ns run within 0.5 uV (0.02 aC), and code_shift_lsb reads 0.30 (0.086 before the fix). Its value still moves by a few hundredths of an LSB with the step and the tolerance (0.26 at 0.01 fC, 0.32 at 0.2 ns with 0.1 fC, 0.33 at 0.2 ns with the default tolerance), because each code is read from interpolated comparator edges.
+
+The other row benches (conversion, linearity, gain_ratio, fpn, full_scale) keep the default tolerance, because none of their figures is the difference between what a bright and a dark row leave to the next row. The tolerance moves an fpn sample's offset by up to 0.025 LSB at tt (samples 3 and 19: 0.085 and 0.020 LSB at 10 fC, 0.083 and -0.005 LSB at 0.1 fC), against the 0.5 LSB of offset_sigma. With 0.1 fC in every row bench, the CI run took 45.5 min on 8 cores instead of about 16.
