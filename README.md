@@ -84,7 +84,7 @@ These figures come from the flow bench of `signoff run signoff/column.toml` in t
 | Die | 24.64 by 399.42 um |
 | Core | 22.56 by 396.9 um, 105 rows, 8954 um2 |
 | Utilization | 70.9% |
-| Wall time | 75 s |
+| Wall time | 149 s, beside the other benches |
 
 The setup slack at the slow corner is the logic's narrowest margin, on the path from the phase register's bit 3 (phase[3]) to the flip-flop of code[11], as the routed design's report `6_finish.rpt` gives it. Before the signal ramp's stop was changed (`doc/failures/stale-comparator-low.md`), the routed design's worst path ran from phase[3] to az_amp's flip-flop with 0.321 ns, and code[11] had 0.51 ns (OpenSTA on that design's routed database and parasitics at the slow library).
 
@@ -133,22 +133,22 @@ Every figure in the table comes from `signoff run signoff/column.toml` inside `b
 
 | Figure | Bench | Typical | Range over the four corners | Limit |
 |---|---|---|---|---|
-| Conversion error, dark and mid-scale | conversion | 0.30% | 0.22 to 0.30% | 3% at tt, 15% |
+| Conversion error, dark and mid-scale | conversion | 0.22% | 0.22 to 0.40% | 3% at tt, 15% |
 | Dark code, high gain | conversion | 0 | 0 to 0 | |
-| Mid-scale code (0.5 of full scale) | conversion | 520 | 511 to 525 | |
+| Mid-scale code (0.5 of full scale) | conversion | 520 | 510 to 524 | |
 | Reset crossing in its 64-count window | conversion | 32.2 counts | 25.9 to 32.9 | 32 ± 8 |
 | Reset crossing, low-gain row after a high-gain row | gain_ratio | 32.0 counts | 25.6 to 32.7 | 32 ± 8 |
 | Reset crossing, high-gain row after a low-gain row | gain_ratio | 32.3 counts | 26.1 to 32.9 | 32 ± 8 |
 | Column line movement after the amplifier samples it | conversion | 0.03 LSB | 0.009 to 0.07 | 0.25 LSB |
-| Dark row's column line change between its two crossings | conversion | 0.055 LSB | 0.025 to 0.154 | 0.25 LSB |
+| Dark row's column line change between its two crossings | conversion | 0.055 LSB | 0.049 to 0.161 | 0.25 LSB |
 | Ramp slope | conversion | 479 uV/count | 437 to 531 | |
 | High-gain full scale on the column line | conversion | 122.7 mV | 111.8 to 135.9 | |
 | Column power, ramp and counter excluded | conversion | 99.4 uW | 84.6 to 114.4 | 150 uW at tt |
 | Spread of the filtered bias gates over the crossings (amplifier, comparator, load) | conversion | 20, 6, 29 uV | up to 31, 7, 55 uV | |
-| Full-scale row without over | full_scale | code 1040, no over | | no over at tt |
+| Full-scale row without over | full_scale | code 1039, no over | | no over at tt |
 | End-point linearity, five levels | linearity | 0.10 LSB | 0.06 to 0.21 | 3 LSB at tt, 8 LSB |
 | Gain ratio | gain_ratio | 4.003 | 4.001 to 4.008 | 4.00 ± 2% |
-| Offset sigma, 30 samples | fpn | 0.069 LSB | | 0.5 LSB |
+| Offset sigma, 30 samples | fpn | 0.027 LSB | | 0.5 LSB |
 | Gain sigma over mean, 30 samples | fpn | 0.088% | | 0.15% |
 | Read noise at the floating diffusion | noise | 132 uV rms | 126 to 150 | 450 uV rms |
 | Row noise, the shared ramp's share of the read noise | noise | 17 uV rms | 15 to 19 | |
@@ -159,7 +159,7 @@ Every figure in the table comes from `signoff run signoff/column.toml` inside `b
 | Amplifier settling to 0.25 LSB | colamp | 194 ns | 194 to 278 | 300 ns |
 | Column-load margin at the low-gain full scale | colload | 165 mV | 122 to 171 | 50 mV |
 | Floating diffusion after reset | pixel | 2.37 V | 2.01 to 2.74 | |
-| Floating-diffusion shift in a dark transfer | pixel | 0.007 LSB | 0.001 to 0.021 | 0.25 LSB |
+| Floating-diffusion shift in a dark transfer | pixel | 0.010 LSB | 0.0001 to 0.025 | 0.25 LSB |
 | Floating diffusion above the pinning voltage after 5 times full scale | pixel | 631 mV | 328 to 940 | 100 mV |
 | Select device's drop at the reset level and at 85% of full scale | pixel | 5.95, 5.37 mV | 4.3 to 8.1 | |
 | x margin to its rails in a row at 5 times full scale | overexposure | 316 mV | 291 to 344 | 0 mV |
@@ -170,13 +170,13 @@ Every figure in the table comes from `signoff run signoff/column.toml` inside `b
 | Half-scale code after three low-gain rows at 90% against after a dark row | history | 0.30 LSB | 0.088 to 0.47 | 1 LSB |
 | Column line's reset level in those two rows | history | 15.8 mV | 12.2 to 21.1 | 5 mV, unmet, pending |
 | Gain ratio from the codes of equal charge | history | 3.995 | 3.995 to 4.007 | 4.00 ± 2% |
-| Model against the transistor codes at five levels | model | 0.34 LSB | 0.31 to 0.50 | 2 LSB |
+| Model against the transistor codes at five levels | model | 0.14 LSB | 0.14 to 0.74 | 2 LSB |
 | Fitted ramp slope against the linearity run's | model | 479.7, 479.4 uV/count | 437.0 to 531.6 | |
-| Model's gain ratio | model_gain | 4.0005 | 3.9995 to 4.0010 | 4.00 ± 2% |
+| Model's gain ratio | model_gain | 4.0005 | 3.9997 to 4.0009 | 4.00 ± 2% |
 | Model's high-gain full scale on the column line | model_gain | 123.1 mV | 112.2 to 136.5 | 100 to 150 mV |
 | Model's conversion gain at the floating diffusion | model_gain | 5.00 uV/e- | 4.63 to 5.41 | |
 | DNL of the model's code-density run | model_dnl | 0.0039 LSB | 0.0039 | 0.3 LSB, stretch |
-| INL of that run, missing codes | model_dnl | 0.14 LSB, 0 | 0.14 to 0.36, 0 | |
+| INL of that run, missing codes | model_dnl | 0.17 LSB, 0 | 0.13 to 0.37, 0 | |
 | Logic bench failures, unknown outputs after reset | logic | 0, 0 | | 0, 0 |
 | Core area | layout | 24.64 by 404.9 um, 9977 um2 | | |
 
@@ -186,9 +186,9 @@ The column line's reset level after bright rows (history_col_reset) is the one r
 
 Column power is taken from vdda, with the three bench references, and from vddl. The kit buffers on vddd that drive the phases are left out. The read noise is an estimate from `.noise`, because ngspice has no periodic noise analysis and its devices are silent in a transient. The column's noise is taken in the hold state and weighted by the CDS transfer over the 214 counts between the two crossings. To that are added the quantization of both counts and the ramp's own noise, which CDS does not cancel because the ramp is reset between its two ramps. The ramp is shared by the array, so its share is row noise, which the bench prints beside the read noise that still includes it. The read noise fell from 184 to 220 uV to 126 to 150 uV with the bias filters, and `doc/noise.md` gives the share of each source before and after. At ss_hot the noise deck's hold state leaves the amplifier's output 14 mV from its reset-state level, which the bench prints (`out_shift_mv`).
 
-The full-scale bench converts 100% of the nominal full scale (125 mV on col) at tt to code 1040, because the extracted ramp runs 1.6% slow. The ramp slope follows the cap_cmim corner, and the array trims its shared ramp.
+The full-scale bench converts 100% of the nominal full scale (125 mV on col) at tt to code 1039, because the extracted ramp runs 1.6% slow. The ramp slope follows the cap_cmim corner, and the array trims its shared ramp.
 
-The whole of `bash .ci/run` in a fresh clone, with `make row`, every bench at the four corners, the 30-sample mismatch run at tt, the model's three benches, the logic flow and both configurations, took 15 min 45 s on 8 cores with nothing else running (24 min 45 s in an earlier run of the same design while a 300-sample mismatch run of six ngspice jobs shared the machine, with the same figures). The three model benches take about 3.3, 1 and 1.6 CPU-minutes a corner (`model`, `model_gain`, `model_dnl`, measured with `signoff sim` at tt), most of `model`'s time being its transistor linearity run. Before the model, the same run took 13 to 17 minutes with nothing else running.
+The whole of `bash .ci/run` in a fresh clone, with `make row`, every bench at the four corners, the 30-sample mismatch run at tt, the model's three benches, the logic flow and both configurations, took 35 min 10 s on 8 cores with nothing else running (242 CPU-minutes). The history and over-exposure benches, whose decks hold the step control's charge tolerance at 0.1 fC, take about 11 and 6 CPU-minutes a corner, start after the benches of the locked rows and end the run. The three model benches take about 3.3, 1 and 1.6 CPU-minutes a corner (`model`, `model_gain`, `model_dnl`, measured with `signoff sim` at tt), most of `model`'s time being its transistor linearity run. Before the model, the same run took 13 to 17 minutes with nothing else running.
 
 ### Mismatch
 

@@ -92,7 +92,7 @@ The Source column says what was simulated. Extracted means the core from its ext
 | Full scale on the column line, high gain | 111.8 | 122.7 | 135.9 | mV | extracted | CI |
 | Ramp slope | 437 | 479 | 531 | uV/count | extracted | CI |
 | Gain ratio, low to high | 4.001 | 4.003 | 4.008 | | extracted | CI |
-| Model gain ratio | 3.9995 | 4.0005 | 4.0010 | | model | CI |
+| Model gain ratio | 3.9997 | 4.0005 | 4.0009 | | model | CI |
 | Model full scale on the column line, high gain | 112.2 | 123.1 | 136.5 | mV | model | CI |
 | Read noise at the floating diffusion (.noise estimate) | 126 | 132 | 150 | uV rms | extracted | CI |
 | Read noise | 26.4 | 26.4 | 32.3 | e- rms | extracted | CI, sim pixel |
@@ -100,9 +100,9 @@ The Source column says what was simulated. Extracted means the core from its ext
 | Dynamic range, high gain | 59.1 | 60.8 | 61.0 | dB | extracted | from the rows above |
 | Dynamic range, low-gain full well over high-gain read noise | 71.2 | 72.9 | 73.1 | dB | extracted | from the rows above |
 | End-point INL at five levels | 0.06 | 0.10 | 0.21 | LSB | extracted | CI |
-| Model against transistors at five levels | 0.31 | 0.34 | 0.50 | LSB | model, extracted | CI |
+| Model against transistors at five levels | 0.14 | 0.14 | 0.74 | LSB | model, extracted | CI |
 | DNL, code-density test, 256 hits per code | 0.0039 | 0.0039 | 0.0039 | LSB | model | CI |
-| INL, code-density test | 0.14 | 0.14 | 0.36 | LSB | model | CI |
+| INL, code-density test | 0.13 | 0.17 | 0.37 | LSB | model | CI |
 | Missing codes, code-density test | 0 | 0 | 0 | | model | CI |
 | Dark code | 0 | 0 | 0 | | extracted | CI |
 | Reset crossing in its 64-count ramp | 25.9 | 32.2 | 32.9 | counts | extracted | CI |
@@ -132,7 +132,7 @@ The cap_cmim corner moves C_FD and the ramp's capacitor together, so the full sc
 | ss_hot | 34.60 | 4.630 | 28.43 | 29.12 | 114.38 | 117.13 | 112.1 | 149.7, 32.3 | 3.78 |
 | ff_hot | 29.62 | 5.409 | 28.93 | 29.62 | 115.83 | 118.61 | 136.5 | 142.7, 26.4 | 3.61 |
 
-The runs are `signoff sim signoff/column.toml BENCH --corner CORNER --out build/plots/BENCH-CORNER` for pixel, linearity and gain_ratio, on the cells and layout of the CI run. `tclsh scripts/plots.tcl` prints the electrons per LSB and the column line's full scale of each run that you give it. The nominal full-scale charge of the benches, 4.727 fC (29.5 ke-), reads code 1040 at tt. The model's full scale (model_gain bench of the CI run) is 123.1 mV at tt, 112.2 mV at ss_cold, 112.3 mV at ss_hot and 136.5 mV at ff_hot, within 0.6 mV of the column line at code 1024 in the table.
+The runs are `signoff sim signoff/column.toml BENCH --corner CORNER --out build/plots/BENCH-CORNER` for pixel, linearity and gain_ratio, on the cells and layout of the CI run. `tclsh scripts/plots.tcl` prints the electrons per LSB and the column line's full scale of each run that you give it. The nominal full-scale charge of the benches, 4.727 fC (29.5 ke-), reads code 1039 at tt. The model's full scale (model_gain bench of the CI run) is 123.1 mV at tt, 112.2 mV at ss_cold, 112.3 mV at ss_hot and 136.5 mV at ff_hot, within 0.6 mV of the column line at code 1024 in the table.
 
 ## Floating-diffusion capacitor
 
@@ -198,4 +198,4 @@ Each curve holds the other sigma at zero. The marks are the recorded sigmas with
 
 ![DNL of the code-density run](plots/dnl.png)
 
-The DNL comes from the model_dnl bench of the CI run at tt: the model with the Verilated RTL converts a slow linear charge ramp over the high-gain range, 256 hits per code over 1024 codes, with the model's read noise off. The two end codes collect the ramp's overflow and are left out, as the course notes "Data Converter Performance Characterization" do (section "Linearity Measurements (testing)"). Each code then receives 255 to 257 hits, so the DNL is the 1/256 step of a count, and its sign follows the ramp's curvature, which gives the upper codes slightly more hits. The INL of the same run is 0.14 LSB at tt and 0.36 LSB at ss_cold. No code is missing at any corner.
+The DNL comes from the model_dnl bench of the CI run at tt: the model with the Verilated RTL converts a slow linear charge ramp over the high-gain range, 256 hits per code over 1024 codes, with the model's read noise off. The two end codes collect the ramp's overflow and are left out, as the course notes "Data Converter Performance Characterization" do (section "Linearity Measurements (testing)"). Each code then receives 255 to 257 hits, so the DNL is the 1/256 step of a count, and its sign follows the ramp's curvature, which gives the upper codes slightly more hits. The INL of the same run is 0.17 LSB at tt and 0.37 LSB at ss_cold. No code is missing at any corner.
