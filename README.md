@@ -192,7 +192,7 @@ The whole of `bash .ci/run` in a fresh clone, with `make row`, every bench at th
 
 ### Mismatch
 
-The fpn bench was split by what draws mismatch (`make mismatch-case`) on the core's schematic, block by block at ff_hot and into capacitors and transistors at tt, and the results are in `doc/mismatch.md`. On the cells before the flushed reset and the bias filters the transistors gave 0.021% (tt) and 0.030% (ff_hot) and the capacitors 0.078% (tt). On the design before the T switch, the capacitors gave 0.074% of gain sigma at ff_hot and the transistors 0.051%, and the largest transistor term was the comparator's auto-zero switch leaking into x (0.079% alone). On the extracted core and the final cells the 30-sample gain sigma is 0.088 to 0.093% and the offset sigma 0.053 to 0.069 LSB over the four corners. `make mismatch` runs 300 samples at ss_cold, the corner with the highest 30-sample gain sigma on the schematic, and writes `doc/mismatch-300.txt`. Its first run on the present cells lost sample 51, whose early reset crossing left the comparator low from the transfer at the signal ramp's start (`doc/failures/stale-comparator-low.md`). On the fixed logic (`make mismatch MISMATCH_JOBS=6`) it gives a gain sigma over mean of 0.085% (95% interval 0.078 to 0.092%) and an offset sigma of 0.062 LSB (0.057 to 0.067 LSB), with no failed run and no sample outside 2 LSB of offset or 1% of gain. The decomposition was run on the design before the flushed reset and the bias filters and not again. The array yield from these records is in the datasheet (`make yield`).
+The fpn bench was split by what draws mismatch (`make mismatch-case`) on the core's schematic, block by block at ff_hot and into capacitors and transistors at tt, and the results are in `doc/mismatch.md`. On the cells before the flushed reset and the bias filters the transistors gave 0.021% (tt) and 0.030% (ff_hot) and the capacitors 0.078% (tt). On the design before the T switch, the capacitors gave 0.074% of gain sigma at ff_hot and the transistors 0.051%, and the largest transistor term was the comparator's auto-zero switch leaking into x (0.079% alone). On the extracted core and the final cells the 30-sample gain sigma is 0.088 to 0.098% and the offset sigma 0.027 to 0.059 LSB over the four corners. `make mismatch` runs 300 samples at ss_cold, the corner with the highest 30-sample gain sigma on the schematic, and writes `doc/mismatch-300.txt`. Its first run on the present cells lost sample 51, whose early reset crossing left the comparator low from the transfer at the signal ramp's start (`doc/failures/stale-comparator-low.md`). On the fixed logic (`make mismatch MISMATCH_JOBS=6`) it gives a gain sigma over mean of 0.085% (95% interval 0.078 to 0.092%) and an offset sigma of 0.062 LSB (0.057 to 0.067 LSB), with no failed run and no sample outside 2 LSB of offset or 1% of gain; it was taken with the bench photodiode's earlier 1 ns refill and was not run again. The decomposition was run on the design before the flushed reset and the bias filters and not again. The array yield from these records is in the datasheet (`make yield`).
 
 ### Range crossings
 

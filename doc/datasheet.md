@@ -106,8 +106,8 @@ The Source column says what was simulated. Extracted means the core from its ext
 | Missing codes, code-density test | 0 | 0 | 0 | | model | CI |
 | Dark code | 0 | 0 | 0 | | extracted | CI |
 | Reset crossing in its 64-count ramp | 25.9 | 32.2 | 32.9 | counts | extracted | CI |
-| Offset sigma, 30 samples | 0.053 | 0.069 | 0.069 | LSB | extracted | fpn 30 |
-| Gain sigma over mean, 30 samples | 0.088 | 0.088 | 0.093 | % | extracted | fpn 30 |
+| Offset sigma, 30 samples | 0.027 | 0.027 | 0.059 | LSB | extracted | fpn 30 |
+| Gain sigma over mean, 30 samples | 0.088 | 0.088 | 0.098 | % | extracted | fpn 30 |
 | Comparator delay at the ramp's slope | 26.0 | 26.0 | 28.7 | ns | extracted | CI |
 | Amplifier settling to 0.25 LSB | 194 | 194 | 278 | ns | extracted | CI |
 | Amplifier phase margin, high gain | 96.1 | 96.9 | 97.3 | deg | extracted | CI, CI core |
@@ -168,15 +168,15 @@ which runs `scripts/yield.tcl` on the committed records: the 30-sample runs of e
 
 | Corner | Samples | Offset sigma (95%), LSB | Gain sigma over mean (95%), % | 1 - P | 1 - P at the upper bounds |
 |---|---|---|---|---|---|
-| tt | 30 | 0.069 (0.055 to 0.093) | 0.088 (0.070 to 0.118) | 1.3e-26 | 5.8e-14 |
-| ss_cold | 30 | 0.053 (0.042 to 0.071) | 0.090 (0.072 to 0.121) | 2.3e-25 | 2.9e-13 |
-| ss_hot | 30 | 0.062 (0.049 to 0.083) | 0.093 (0.074 to 0.125) | 1.2e-23 | 2.6e-12 |
-| ff_hot | 30 | 0.069 (0.055 to 0.093) | 0.088 (0.070 to 0.118) | 1.3e-26 | 5.8e-14 |
+| tt | 30 | 0.027 (0.022 to 0.036) | 0.088 (0.070 to 0.118) | 1.3e-26 | 5.8e-14 |
+| ss_cold | 30 | 0.046 (0.037 to 0.062) | 0.094 (0.075 to 0.126) | 4.1e-23 | 5.1e-12 |
+| ss_hot | 30 | 0.059 (0.047 to 0.079) | 0.093 (0.074 to 0.125) | 1.2e-23 | 2.6e-12 |
+| ff_hot | 30 | 0.058 (0.046 to 0.078) | 0.098 (0.078 to 0.132) | 3.9e-21 | 6.5e-11 |
 | ss_cold | 300 | 0.062 (0.057 to 0.067) | 0.085 (0.078 to 0.092) | 5.3e-29 | 2.8e-24 |
 
-To keep 99.9% of 2048-column arrays, a column may fail at a rate of 4.9e-7, which is a two-sided z of 5.03. Split equally between offset and gain, each takes 2.4e-7 (z = 5.16), which allows an offset sigma of 0.387 LSB and a gain sigma of 0.194% together. Taken alone, the offset sigma may reach 0.398 LSB or the gain sigma 0.199%. The largest upper bounds of the records, 0.093 LSB of offset and 0.125% of gain, lie 4.2 and 1.55 times below these limits. Note that the specification's own limit on the offset sigma (0.5 LSB) would lose 12% of arrays to offset alone.
+To keep 99.9% of 2048-column arrays, a column may fail at a rate of 4.9e-7, which is a two-sided z of 5.03. Split equally between offset and gain, each takes 2.4e-7 (z = 5.16), which allows an offset sigma of 0.387 LSB and a gain sigma of 0.194% together. Taken alone, the offset sigma may reach 0.398 LSB or the gain sigma 0.199%. The largest upper bounds of the records, 0.079 LSB of offset and 0.132% of gain, lie 4.9 and 1.47 times below these limits. Note that the specification's own limit on the offset sigma (0.5 LSB) would lose 12% of arrays to offset alone.
 
-The first 300-sample run on the present cells lost one sample (sample 51). That column's reset crossing came at count 13.6, against a mean of 27.6 and a sigma of 4.0 counts, and its comparator was still low from the transfer when the signal ramp began, so the counter stopped on the ramp's first count and every dark row read 15 LSB low. At one column in 300, most arrays would hold such a column. The logic now stops the signal ramp's count only at a low that follows a high (`doc/failures/stale-comparator-low.md`), and the record above is the 300-sample run on the fixed logic, in which every sample converted and none lies outside 2 LSB or 1% of the mean.
+The first 300-sample run on the present cells lost one sample (sample 51). That column's reset crossing came at count 13.6, against a mean of 27.6 and a sigma of 4.0 counts, and its comparator was still low from the transfer when the signal ramp began, so the counter stopped on the ramp's first count and every dark row read 15 LSB low. At one column in 300, most arrays would hold such a column. The logic now stops the signal ramp's count only at a low that follows a high (`doc/failures/stale-comparator-low.md`), and the record above is the 300-sample run on the fixed logic, in which every sample converted and none lies outside 2 LSB or 1% of the mean. It was taken with the bench photodiode's earlier 1 ns refill and was not run again; with the 5 ns refill the 30-sample run at ss_cold moved from 0.053 to 0.046 LSB of offset and from 0.090 to 0.094% of gain.
 
 Note that 300 samples without a failure bound a column's failure rate only to 1.2e-2 (95%, counted directly), so the array yield above rests on the normal model of the offset and gain spread. A failure mechanism outside that model, such as the one above, shows only as a failed or outlying sample.
 

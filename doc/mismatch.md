@@ -8,12 +8,12 @@ The core (amplifier, Ca, Cr and comparator) is taken from its drawn layout, extr
 
 | Corner | Gain sigma over mean | Offset sigma | Run |
 |---|---|---|---|
-| tt | 0.088% | 0.069 LSB | `signoff run signoff/column.toml` (clean-clone CI run) |
-| ss_cold | 0.090% | 0.053 LSB | `signoff sim signoff/column.toml fpn --corner ss_cold --samples 30` |
-| ss_hot | 0.093% | 0.062 LSB | `signoff sim signoff/column.toml fpn --corner ss_hot --samples 30` |
-| ff_hot | 0.088% | 0.069 LSB | `signoff sim signoff/column.toml fpn --corner ff_hot --samples 30` |
+| tt | 0.088% | 0.027 LSB | `signoff run signoff/column.toml` (clean-clone CI run) |
+| ss_cold | 0.094% | 0.046 LSB | `signoff sim signoff/column.toml fpn --corner ss_cold,ss_hot,ff_hot --samples 30 -j 8` |
+| ss_hot | 0.093% | 0.059 LSB | the same run |
+| ff_hot | 0.098% | 0.058 LSB | the same run |
 
-These are the final cells, with the flushed reset, the bias filters and the sampled comparator bias, and the core drawn with via arrays and its shield. The same runs on the design before those changes gave 0.080, 0.081, 0.077 and 0.071% of gain and 0.096, 0.098, 0.114 and 0.079 LSB of offset. The gain sigma rose by about a tenth, within the 13% by which a 30-sample sigma scatters, and the offset fell by about a third; the two changes were not split by a decomposition. Before the amplifier's bias stack went to 2 uA and the amplifier was released after the comparator, the same runs gave 0.072, 0.080, 0.076 and 0.073% of gain and 0.061, 0.075, 0.108 and 0.068 LSB of offset.
+These are the final cells, with the flushed reset, the bias filters and the sampled comparator bias, and the core drawn with via arrays and its shield, and the bench photodiode refills its well with a 5 ns time constant (`doc/failures/photodiode-well-step.md`). With its earlier 1 ns refill, whose well passed vpin in every transfer, the same runs gave 0.088, 0.090, 0.093 and 0.088% of gain and 0.069, 0.053, 0.062 and 0.069 LSB of offset. The same runs on the design before those changes gave 0.080, 0.081, 0.077 and 0.071% of gain and 0.096, 0.098, 0.114 and 0.079 LSB of offset. The gain sigma rose by about a tenth, within the 13% by which a 30-sample sigma scatters, and the offset fell by about a third; the two changes were not split by a decomposition. Before the amplifier's bias stack went to 2 uA and the amplifier was released after the comparator, the same runs gave 0.072, 0.080, 0.076 and 0.073% of gain and 0.061, 0.075, 0.108 and 0.068 LSB of offset.
 
 On the schematic, before the first-side switch XMaz was lengthened to 0.5u, the same runs with `--schematic` gave:
 
@@ -24,7 +24,7 @@ On the schematic, before the first-side switch XMaz was lengthened to 0.5u, the 
 | ss_hot | 0.089% | 0.113 LSB |
 | ff_hot | 0.088% | 0.063 LSB |
 
-A sigma from 30 samples scatters by about 13% (one sigma), and its 95% interval runs from 0.80 to 1.34 times the value. `make mismatch` therefore runs 300 samples at ss_cold, the corner that read highest on the schematic, and writes `doc/mismatch-300.txt`. On the present cells and the fixed signal-ramp stop (`make mismatch MISMATCH_JOBS=6`, extracted core) it gives a gain sigma over mean of 0.085% (95% interval 0.078 to 0.092%) and an offset sigma of 0.062 LSB (0.057 to 0.067 LSB), with no failed run and no sample outside 2 LSB of offset or 1% of gain, so the 0.10% and 0.25 LSB budgets hold at that corner. The run took about 60 minutes on six cores shared with other jobs. The run before the fix lost sample 51 (`doc/failures/stale-comparator-low.md`), and on the design before the flushed reset and the bias filters the same run gave 0.078% and 0.103 LSB. Over the 300 samples the logic's reset count (the first row of each run log) has a mean of 27.6 and a sigma of 4.0 counts, from 15 to 39 counts, all inside the 64-count reset ramp (3.5 counts, 17 to 37, on the earlier design); CDS cancels it, and the reset_window row (32 ± 8 counts) judges the nominal column only.
+A sigma from 30 samples scatters by about 13% (one sigma), and its 95% interval runs from 0.80 to 1.34 times the value. `make mismatch` therefore runs 300 samples at ss_cold, the corner that read highest on the schematic, and writes `doc/mismatch-300.txt`. On the present cells and the fixed signal-ramp stop (`make mismatch MISMATCH_JOBS=6`, extracted core) it gives a gain sigma over mean of 0.085% (95% interval 0.078 to 0.092%) and an offset sigma of 0.062 LSB (0.057 to 0.067 LSB), with no failed run and no sample outside 2 LSB of offset or 1% of gain, so the 0.10% and 0.25 LSB budgets hold at that corner. The run took about 60 minutes on six cores shared with other jobs. It was taken with the bench photodiode's 1 ns refill and was not run again. The run before the fix lost sample 51 (`doc/failures/stale-comparator-low.md`), and on the design before the flushed reset and the bias filters the same run gave 0.078% and 0.103 LSB. Over the 300 samples the logic's reset count (the first row of each run log) has a mean of 27.6 and a sigma of 4.0 counts, from 15 to 39 counts, all inside the 64-count reset ramp (3.5 counts, 17 to 37, on the earlier design); CDS cancels it, and the reset_window row (32 ± 8 counts) judges the nominal column only.
 
 ## Matched areas
 
