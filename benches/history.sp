@@ -3,9 +3,10 @@ Column reset history: a half-scale row after bright rows and after a dark row
 .param mm_pixel=1 mm_ramp=1
 .include column_row.inc
 
-* The rows after bright rows carry the charge that the transfer gate returns
-* to the photodiode when it closes, which the step control resolves only with
-* a charge tolerance of 0.1 fC (the over-exposure bench has the figures).
+* The step control's charge tolerance is 0.1 fC, as in the over-exposure
+* bench, because the row after the bright rows carries the charge that the
+* transfer gate returns to the photodiode when it closes
+* (doc/failures/photodiode-well-step.md).
 .option chgtol=1e-16
 
 * Rows: low-gain dark, low gain at half the high-gain full scale, three
