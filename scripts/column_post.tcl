@@ -297,8 +297,8 @@ proc overexposure {table} {
 
     # the photodiode's well above its pinning voltage over the whole run, which
     # a transfer that moves exactly the collected charge never gives
-    lassign [measure::extent $times [measure::column $table well_over_pin] [lindex $times 0] [lindex $times end]] low high
-    figure well_over_pin_uv [expr {1e6 * max($high, 0.0)}]
+    set well [lindex [measure::extent $times [measure::column $table well_over_pin] [lindex $times 0] [lindex $times end]] 1]
+    figure well_over_pin_uv [expr {1e6 * max($well, 0.0)}]
 
     # follow the amplifier's output from the bright row's transfer to its signal ramp
     set start [expr {[dict get $bright reset_start] + 64 * $period}]
