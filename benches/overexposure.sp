@@ -3,10 +3,9 @@ Column over-exposure: two dark rows, a row at five times full scale, a dark row
 .param mm_pixel=1 mm_ramp=1
 .include column_row.inc
 
-* The lag rests on attocoulombs: when tx closes, the transfer gate's channel
-* returns about 190 aC to the photodiode, 2.2 aC more after the bright row than
-* after a dark one, and the next row transfers it. The step control's charge
-* tolerance is therefore 0.1 fC here, not the default 10 fC.
+* The step control's charge tolerance is 0.1 fC, not the default 10 fC,
+* because the lag rests on the attocoulombs that the transfer gate returns to
+* the photodiode when it closes (doc/failures/photodiode-well-step.md).
 .option chgtol=1e-16
 
 Vstart start_a 0 pwl(0 0
