@@ -84,7 +84,7 @@ These figures come from the flow bench of `signoff run signoff/column.toml` in t
 | Die | 24.64 by 399.42 um |
 | Core | 22.56 by 396.9 um, 105 rows, 8954 um2 |
 | Utilization | 70.9% |
-| Wall time | 149 s, beside the other benches |
+| Wall time | 145 s, beside the other benches |
 
 The setup slack at the slow corner is the logic's narrowest margin, on the path from the phase register's bit 3 (phase[3]) to the flip-flop of code[11], as the routed design's report `6_finish.rpt` gives it. Before the signal ramp's stop was changed (`doc/failures/stale-comparator-low.md`), the routed design's worst path ran from phase[3] to az_amp's flip-flop with 0.321 ns, and code[11] had 0.51 ns (OpenSTA on that design's routed database and parasitics at the slow library).
 
@@ -188,7 +188,7 @@ Column power is taken from vdda, with the three bench references, and from vddl.
 
 The full-scale bench converts 100% of the nominal full scale (125 mV on col) at tt to code 1039, because the extracted ramp runs 1.6% slow. The ramp slope follows the cap_cmim corner, and the array trims its shared ramp.
 
-The whole of `bash .ci/run` in a fresh clone, with `make row`, every bench at the four corners, the 30-sample mismatch run at tt, the model's three benches, the logic flow and both configurations, took 35 min 10 s on 8 cores with nothing else running (242 CPU-minutes). The history and over-exposure benches, whose decks hold the step control's charge tolerance at 0.1 fC, take about 11 and 6 CPU-minutes a corner, start after the benches of the locked rows and end the run. The three model benches take about 3.3, 1 and 1.6 CPU-minutes a corner (`model`, `model_gain`, `model_dnl`, measured with `signoff sim` at tt), most of `model`'s time being its transistor linearity run. Before the model, the same run took 13 to 17 minutes with nothing else running.
+The whole of `bash .ci/run` in a fresh clone, with `make row`, every bench at the four corners, the 30-sample mismatch run at tt, the model's three benches, the logic flow and both configurations, took 34 min 52 s on 8 cores with nothing else running (242 CPU-minutes). The history and over-exposure benches, whose decks hold the step control's charge tolerance at 0.1 fC, take about 11 and 6 CPU-minutes a corner, start after the benches of the locked rows and end the run. The three model benches take about 3.3, 1 and 1.6 CPU-minutes a corner (`model`, `model_gain`, `model_dnl`, measured with `signoff sim` at tt), most of `model`'s time being its transistor linearity run. Before the model, the same run took 13 to 17 minutes with nothing else running.
 
 ### Mismatch
 
