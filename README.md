@@ -34,7 +34,7 @@ The capacitors of the amplifier (Cin = 4 Cu, Cf = 1 Cu) and of the summing node 
 
 The column load is a cascoded NMOS sink whose cascode gate sits a poly-resistor drop (rppd, about 290 kOhm at the 1.375 uA reference) above the sink's gate, so its headroom no longer depends on vdda. The pixel's transfer gate has no diffusion of its own on the photodiode side, because a pinned photodiode forms that side. A kit junction there held charge that followed the floating diffusion's level and gave 0.3% image lag.
 
-Every bias gate of the column is filtered or sampled in the column, because the reference diodes gave more than half of the read noise and an array's shared bias lines would turn it into row noise. The column load's sink gate sits behind 3 MOhm of rhigh and 2 pF, the amplifier's load gate behind 2 MOhm and 1 pF, both below the CDS band (two dark crossings 856 ns apart pass noise down to about 186 kHz). A MOS switch across the load's resistor is closed from reset until the logic's first start (bias_bypass), so the filter starts settled, and the switch across the amplifier's resistor is closed whenever the amplifier is in reset, so that the kick that the amplifier's reset gives its load gate after a bright row never reaches the next row. The comparator's first-stage sink gate is sampled on 1 pF in every auto-zero and held over the row, because its own first stage swings between the rails and a filtered gate kept a signal-dependent tail of that swing. The noise budget and the shares of each source are in `doc/noise.md`.
+Every bias gate of the column is filtered or sampled in the column, because the reference diodes gave more than half of the read noise and an array's shared bias lines would turn it into row noise. The column load's sink gate sits behind 3 MOhm of rhigh and 2 pF, the amplifier's load gate behind 2 MOhm and 1 pF, both below the CDS band (two dark crossings 856 ns apart pass noise down to about 186 kHz). A MOS switch across the load's resistor is closed from reset until the logic's first start (bias_bypass), so the filter starts settled when the first start comes at least 2.5 us after power-up, and the switch across the amplifier's resistor is closed whenever the amplifier is in reset, so that the kick that the amplifier's reset gives its load gate after a bright row never reaches the next row. The comparator's first-stage sink gate is sampled on 1 pF in every auto-zero and held over the row, because its own first stage swings between the rails and a filtered gate kept a signal-dependent tail of that swing. The noise budget and the shares of each source are in `doc/noise.md`.
 
 The pixel's reset device has its drain on a row line of its own, rd. The logic's px_flush pulls rd low for the first 5 counts of the 35-count pixel reset while rst is on, so the floating diffusion is set to the line's low level whatever the previous row left, and then soft-resets from there to about 2.01 V at ss_cold. rst and its drain both at vdda had left the reset level dependent on the previous row's signal by up to 30 LSB (`doc/failures/soft-reset-memory.md`). The row benches drive rd as they drive rst and tx, through a level shifter, inverters on vrow and the RC of a 2048-pixel row line, with a kit NOR gate in front that inverts px_flush.
 

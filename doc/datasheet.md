@@ -12,7 +12,9 @@ The column reads one 4T pixel per row and gives you a 10-bit code that is alread
 
 ## Operation
 
-You start a row by asserting start while the logic is idle, and choose its range with gain_hi, which the logic latches at start. A start during a row is ignored. The logic resets the pixel, auto-zeroes the amplifier and the comparator, counts down over the 64-count reset ramp, transfers the photodiode's charge and counts up over the 1088-count signal ramp. The code is held from the end of the signal ramp until the next one, and valid is asserted for the 5 counts after it. A dark pixel reads close to code 0 and the range's full scale reads code 1024.
+You start a row by asserting start while the logic is idle, and choose its range with gain_hi, which the logic latches at start. A start during a row is ignored. The logic resets the pixel, auto-zeroes the amplifier and the comparator, counts down over the 64-count reset ramp, transfers the photodiode's charge and counts up over the 1088-count signal ramp. The code is held from the end of the signal ramp until the next one, and valid is asserted for the 5 counts after it. A dark pixel reads close to code 0 and the range's full scale reads code 1024. The code is a 12-bit two's-complement number, so a dark pixel can read a small negative code (0xFFF is -1).
+
+After power-up, give the first start at least 2.5 us after vdda, vddl and the bias references are up, because bias_bypass lets the references charge the column load's filter only until the first start. An earlier first start fails: its first rows convert far from their settled codes while the filter settles.
 
 over is asserted when the comparator has not flipped by the end of the signal ramp, which is a pixel beyond full scale. under is asserted when the reset ramp found the comparator already flipped or never flipped, so that the reset count, and with it the code, cannot be trusted. For the nominal column the reset crossing lies between counts 26 and 33 of the reset ramp at every corner, and mismatch spreads it by a sigma of about 4 counts (see Column FPN and yield).
 
@@ -50,7 +52,7 @@ The logic (`rtl/column_logic.sv`) runs from a 250 MHz clock.
 | px_rst, px_flush, px_tx | output | pixel reset, reset-drain flush and transfer, to the row driver |
 | az_amp, az_cmp, ramp_rst | output | amplifier and comparator auto-zero, ramp reset |
 | gain, bias_bypass | output | range switches, bias-filter bypass from reset until the first start |
-| code[11:0] | output | the row's code, held until the end of the next signal ramp |
+| code[11:0] | output | the row's code in two's complement, held until the end of the next signal ramp |
 | valid | output | asserted for 5 counts once the code is out |
 | over, under | output | signal ramp without a crossing, reset crossing outside its ramp |
 
