@@ -33,4 +33,4 @@ The slower refill alone stops the well at vpin but leaves the lag 15% low. The t
 
 The history bench rests on the same charge. At tt the well's level before each of its two half-scale rows agrees with a 0.2 ns run within 0.5 uV (0.02 aC), and code_shift_lsb reads 0.30 (0.086 before the fix). Its value still moves by a few hundredths of an LSB with the step and the tolerance (0.26 at 0.01 fC, 0.32 at 0.2 ns with 0.1 fC, 0.33 at 0.2 ns with the default tolerance), because each code is read from interpolated comparator edges.
 
-The other row benches (conversion, linearity, gain_ratio, fpn, full_scale) keep the default tolerance, because none of their figures is the difference between what a bright and a dark row leave to the next row. The tolerance moves an fpn sample's offset by up to 0.025 LSB at tt (samples 3 and 19: 0.085 and 0.020 LSB at 10 fC, 0.083 and -0.005 LSB at 0.1 fC), against the 0.5 LSB of offset_sigma. With 0.1 fC in every row bench, the CI run took 45.5 min on 8 cores instead of about 16.
+The other row benches (conversion, linearity, gain_ratio, fpn, full_scale) keep the default tolerance, because none of their figures is the difference between what a bright and a dark row leave to the next row. The tolerance moves an fpn sample's offset by up to 0.025 LSB at tt (samples 3 and 19: 0.085 and 0.020 LSB at 10 fC, 0.083 and -0.005 LSB at 0.1 fC), against the 0.5 LSB of offset_sigma. On 8 cores the CI run took about 16 min before the fix, 45.5 min with 0.1 fC in every row bench, and takes about 35 min with it in these two benches alone.
